@@ -1,0 +1,53 @@
+# trevet
+
+trevet is a library of matched layout primitives for the SKY130 1.8 V devices, written as Magic Tcl generators, and a current-mode microbolometer column readout built from them. The column reads a vanadium-oxide bolometer and cancels its self-heating with a replica ramp, after the current-mode readout in "Readout Electronics for Microbolometer Infrared Focal Plane Array" (chapter 5). It must hold its figures from 1.62 to 1.98 V and from -40 to 85 C.
+
+What is built so far:
+
+| Part | Where | State |
+|---|---|---|
+| Cascode current mirror generator, six cells | `layout/trevet.tcl`, `layout/cells.tcl` | DRC and LVS in sign-off |
+| Guard ring procedure (p+ substrate, n+ in n-well) | `layout/trevet.tcl` | used by the mirrors |
+| Electro-thermal bolometer model | `model/bolometer.sp` | pytest against closed forms |
+| Mirror benches | `bench/cascode_mirror.sp`, `bench/cascode_mirror_mc.sp` | sign-off rows |
+| Design review table | `doc/design_review.rst` | |
+
+Everything else in the plan is still open and listed in `signoff/pending`.
+
+## Set-up on a fresh machine
+
+```
+make        # every layout and netlist into build/
+make test   # unit tests, then sign-off of every configuration
+```
+
+CI runs `.ci/run`, which installs what is missing and then runs `make test`.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Magic 8.3 with the sky130A tech files | drawing the cells, GDS |
+| ngspice 45 | benches and model tests |
+| Netgen, KLayout | through `signoff` |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the specification's rows over corners and mismatch, planted faults |
+| tclsh 8.6, GNU make, Python 3 with pytest | build and tests |
+
+The PDK is read from `$PDK_ROOT/sky130A` (default `/opt/pdk`).
+
+## Sign-off
+
+`make test` ends with `signoff run signoff/primitives.toml`. The column configuration follows once the column is drawn. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`, which the run prints, so those rows are still open. `SIGNOFF FAIL` fails the build.
+
+The specification's limits are the locked files `signoff/primitives.limits.toml` and `signoff/column.limits.toml`, which are never edited here.
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| `layout/` | Magic Tcl generators, the list of cells, the build and netlist scripts |
+| `model/` | bolometer subcircuits for ngspice |
+| `bench/` | ngspice decks for sign-off |
+| `signoff/` | configurations, locked limits, `pending` |
+| `doc/` | design notes and the design review table |
+| `tests/` | pytest; `tests/cases/` inputs written here, `tests/fixtures/` files from elsewhere, `tests/faults/` planted faults |
