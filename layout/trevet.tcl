@@ -127,11 +127,13 @@ proc trevet::guard_ring_draw {type x1 y1 x2 y2 {width ""}} {
     set oy2 [expr {$y2 + $width}]
     set inset [expr {($width - $cut) / 2.0}]
 
-    # four sides: diffusion, contact row, li, metal1 with mcon
+    # four sides of diffusion, li and metal1, then a contact row on each
     foreach {ax ay bx by} [list \
             $ox1 $oy1 $ox2 $y1  $ox1 $y2 $ox2 $oy2 \
             $ox1 $y1 $x1 $y2    $x2 $y1 $ox2 $y2] {
         rect $diffusion $ax $ay $bx $by
+        rect li $ax $ay $bx $by
+        rect m1 $ax $ay $bx $by
     }
     set cx1 [expr {$ox1 + $inset}]
     set cy1 [expr {$oy1 + $inset}]
@@ -144,12 +146,6 @@ proc trevet::guard_ring_draw {type x1 y1 x2 y2 {width ""}} {
             [expr {$cx2 - $cut}] $cy1 $cx2 $cy2] {
         rect $contact $ax $ay $bx $by
         rect mcon $ax $ay $bx $by
-    }
-    foreach {ax ay bx by} [list \
-            $ox1 $oy1 $ox2 $y1  $ox1 $y2 $ox2 $oy2 \
-            $ox1 $y1 $x1 $y2    $x2 $y1 $ox2 $y2] {
-        rect li $ax $ay $bx $by
-        rect m1 $ax $ay $bx $by
     }
 
     if {$type eq "nwell"} {
@@ -341,6 +337,7 @@ proc trevet::cascode_mirror_draw {parameters} {
     variable strap
     variable via_pad
     variable clear
+    variable tap
 
     set p [cascode_mirror_check $parameters]
     set info [device [dict get $p device]]
@@ -511,6 +508,6 @@ proc trevet::cascode_mirror_draw {parameters} {
     port_label OUT m2 $xb1 $y_out $xb2 [expr {$y_out + $bus}] 2
     port_label G m2 $xb1 [expr {$g_bus_y - $bus / 2.0}] $xb2 [expr {$g_bus_y + $bus / 2.0}] 3
     port_label CG m2 $xb1 [expr {$cg_bus_y - $bus / 2.0}] $xb2 [expr {$cg_bus_y + $bus / 2.0}] 4
-    port_label $rail m1 $rx1 [expr {-[dict get [list psub 0.41 nwell 0.41] $ring]}] $rx2 0 5
+    port_label $rail m1 $rx1 -$tap $rx2 0 5
     return $outer
 }
