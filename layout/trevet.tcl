@@ -312,12 +312,17 @@ proc trevet::cascode_mirror_netlist {name parameters} {
     set lines [list "* trevet cascode mirror [dict get $p device], written by trevet::cascode_mirror_netlist" \
         "* pattern [join [cascode_mirror_pattern $p] {}]" \
         ".subckt $name IN OUT G CG $rail"]
+    # one device per finger, as drawn, so that each draws its own mismatch
     set index 0
     foreach unit [cascode_mirror_pattern $p] {
         incr index
         set drain [expr {$unit eq "A" ? "IN" : "OUT"}]
-        lappend lines "XM$index n$index G $rail $rail $model L=$l W=$wf m=2"
-        lappend lines "XC$index $drain CG n$index $rail $model L=$lc W=$wcf m=2"
+        foreach finger {a b} {
+            lappend lines "XM$index$finger n$index G $rail $rail $model L=$l W=$wf"
+        }
+        foreach finger {a b} {
+            lappend lines "XC$index$finger $drain CG n$index $rail $model L=$lc W=$wcf"
+        }
     }
     lappend lines ".ends $name"
     return "[join $lines \n]\n"

@@ -1,0 +1,301 @@
+"""Cascode mirror benches: their figures on stand-in cells and on the column netlists at tt."""
+
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+RATIO_DECK = ROOT / "bench" / "cascode_mirror.sp"
+MC_DECK = ROOT / "bench" / "cascode_mirror_mc.sp"
+MC_FIGURES = ("ratio_pct", "ratio_p_pct")
+CELLS = ("trevet_mirror_n_col", "trevet_mirror_p_col")
+VCM = 0.7
+WINDOW = (0.5, 0.9)
+SEED = 11
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n"
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$", re.I | re.M)
+ERROR = re.compile(r"^\s*(error|fatal)\b|^warning from checkvalid|simulation\(s\) aborted|timestep too small|"
+                   r"interrupted due to error", re.I | re.M)
+
+
+# ngspice harness
+
+def model_library():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    assert library.is_file(), f"no sky130 model library at {library}"
+    return library
+
+
+def bench_deck(source, cells, models):
+    """The bench with its own model and cell lines replaced: the kit's library from PDK_ROOT, or none."""
+    lines = source.read_text().splitlines()
+    kept, libraries, includes = [], 0, 0
+    for line in lines[1:]:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".lib":
+            libraries += 1
+            if models:
+                kept.append(f".lib {model_library()} {words[-1]}")
+        elif keyword == ".include":
+            includes += 1
+        else:
+            kept.append(line)
+    assert (libraries, includes) == (1, 2), f"{source.name} no longer loads one model library and two cells"
+    return "\n".join([lines[0], *(f'.include "{path}"' for path in cells), *kept]) + "\n"
+
+
+def bench_parameters(source):
+    found = {}
+    for line in source.read_text().splitlines():
+        if line.lower().startswith(".param"):
+            found.update(re.findall(r"(\w+)=(\S+)", line))
+    return found
+
+
+def ngspice(folder, name, text):
+    executable = shutil.which("ngspice")
+    assert executable is not None, "ngspice is not on PATH"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run([executable, "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    return result.returncode, result.stdout + result.stderr
+
+
+def figures(log, name):
+    return [float(number) for key, number in VALUE.findall(log) if key.lower() == name]
+
+
+def clean(status, log):
+    return status == 0 and not ERROR.search(log)
+
+
+def measure(folder, name, text, figure):
+    """The NMOS and PMOS values: one name printed twice, or a pair of names printed once each."""
+    status, log = ngspice(folder, name, text)
+    assert clean(status, log), f"ngspice failed ({status}):\n{log}"
+    if isinstance(figure, str):
+        values = figures(log, figure)
+        assert len(values) == 2, f"expected one {figure} for each mirror:\n{log}"
+        return values
+    values = [figures(log, each) for each in figure]
+    assert all(len(found) == 1 for found in values), f"expected {figure} once each:\n{log}"
+    return [found[0] for found in values]
+
+
+def refuse(folder, name, text, figure):
+    status, log = ngspice(folder, name, text)
+    assert not clean(status, log), f"the run passed:\n{log}"
+    for each in [figure] if isinstance(figure, str) else figure:
+        assert figures(log, each) == [], f"a failed run printed {each}:\n{log}"
+
+
+# stand-in cells, Iout = Iin (1 + e + g d + h d^2) with d = V(OUT) - VCM
+
+def through_ends(low, high, centre=0.0):
+    """(e, g, h) of the error that is low at d = -0.2, centre at 0 and high at +0.2, all in percent."""
+    half = (WINDOW[1] - WINDOW[0]) / 2
+    e = centre / 100
+    g = (high - low) / 100 / (2 * half)
+    h = ((high + low) / 2 - centre) / 100 / half**2
+    # the window's ends must hold the worst, as the expected values assume
+    if h and abs(g / (2 * h)) < half:
+        assert abs(e - g * g / (4 * h)) * 100 < max(abs(low), abs(high))
+    return e, g, h
+
+
+def standin(cell, error, follows_gate=True, output=True, ceiling=None):
+    """A mirror cell of behavioural sources; with a ceiling its output current is undefined above that V(OUT)."""
+    e, g, h = error
+    nmos = cell.startswith("trevet_mirror_n")
+    rail = "VSS" if nmos else "VDD"
+
+    def across(node):
+        return f"V({node},VSS)" if nmos else f"V(VDD,{node})"
+
+    def branch(node):
+        return f"{node} VSS" if nmos else f"VDD {node}"
+
+    feed = f"10u*{across('G')} + 1u*{across('IN')}" if follows_gate else f"1u*{across('IN')}"
+    offset = f"(V(OUT)-{VCM})"
+    lines = [f".subckt {cell} IN OUT G CG {rail}", f"Bin {branch('IN')} I = {feed}"]
+    limit = f" + 0*sqrt({ceiling}-V(OUT))" if ceiling else ""
+    if output:
+        lines.append(f"Bout {branch('OUT')} I = ({feed}) * (1 + {e} + {g}*{offset} + {h}*{offset}^2{limit})")
+    lines.append(f".ends {cell}")
+    return "\n".join(lines) + "\n"
+
+
+def standin_file(folder, nmos, pmos):
+    path = folder / "standin.spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(text for text in (nmos, pmos) if text))
+    return path
+
+
+# ratio error bench on stand-ins
+
+@pytest.mark.parametrize("nmos_ends, pmos_ends", [
+    ((-0.10, 0.25), (0.25, -0.10)),
+    ((0.25, -0.10), (-0.10, 0.25)),
+    ((-0.205, 0.05), (0.03, 0.195)),
+    ((0.195, 0.03), (0.05, -0.205)),
+])
+def test_ratio_error_takes_the_worst_end(tmp_path, nmos_ends, pmos_ends):
+    cells = standin_file(tmp_path, standin(CELLS[0], through_ends(*nmos_ends)),
+                         standin(CELLS[1], through_ends(*pmos_ends)))
+    values = measure(tmp_path, "ratio", bench_deck(RATIO_DECK, [cells], models=False), "ratio_error_pct")
+    expected = [max(map(abs, nmos_ends)), max(map(abs, pmos_ends))]
+    assert values == pytest.approx(expected, abs=2e-5)
+
+
+def test_ratio_error_of_exact_mirrors_is_zero(tmp_path):
+    cells = standin_file(tmp_path, standin(CELLS[0], (0, 0, 0)), standin(CELLS[1], (0, 0, 0)))
+    values = measure(tmp_path, "ratio", bench_deck(RATIO_DECK, [cells], models=False), "ratio_error_pct")
+    assert values == pytest.approx([0, 0], abs=1e-6)
+
+
+# mismatch bench on stand-ins; a slope shows whether OUT really sits at VCM
+
+@pytest.mark.parametrize("nmos_error, pmos_error", [(0.3, -0.2), (-0.3, 0.2)])
+def test_mismatch_ratio_keeps_its_sign(tmp_path, nmos_error, pmos_error):
+    cells = standin_file(tmp_path, standin(CELLS[0], (nmos_error / 100, 0.02, 0)),
+                         standin(CELLS[1], (pmos_error / 100, -0.02, 0)))
+    values = measure(tmp_path, "mc", bench_deck(MC_DECK, [cells], models=False), MC_FIGURES)
+    assert values == pytest.approx([nmos_error, pmos_error], abs=2e-5)
+
+
+# broken inputs: each run must fail and print no figure
+
+BROKEN = {
+    "nmos_cell_missing": (None, standin(CELLS[1], (0, 0, 0))),
+    "nmos_port_missing": (standin(CELLS[0], (0, 0, 0)).replace(" G CG VSS", " G VSS", 1),
+                          standin(CELLS[1], (0, 0, 0))),
+    "input_ignores_gate": (standin(CELLS[0], (0, 0, 0), follows_gate=False), standin(CELLS[1], (0, 0, 0))),
+    "pmos_output_open": (standin(CELLS[0], (0, 0, 0)), standin(CELLS[1], (0, 0, 0), output=False)),
+}
+
+
+@pytest.mark.parametrize("deck, figure", [(RATIO_DECK, "ratio_error_pct"), (MC_DECK, MC_FIGURES)])
+@pytest.mark.parametrize("case", sorted(BROKEN))
+def test_broken_input_fails(tmp_path, deck, figure, case):
+    cells = standin_file(tmp_path, *BROKEN[case])
+    refuse(tmp_path, "broken", bench_deck(deck, [cells], models=False), figure)
+
+
+def test_ratio_error_needs_the_whole_sweep(tmp_path):
+    cells = standin_file(tmp_path, standin(CELLS[0], (0, 0, 0), ceiling=0.8), standin(CELLS[1], (0, 0, 0)))
+    refuse(tmp_path, "ratio", bench_deck(RATIO_DECK, [cells], models=False), "ratio_error_pct")
+
+
+def test_decks_share_their_bias():
+    ratio, mc = bench_parameters(RATIO_DECK), bench_parameters(MC_DECK)
+    for name in ("vcm", "iin", "cg_step_n", "cg_step_p"):
+        assert name in ratio, f"{RATIO_DECK.name} has no .param {name}"
+        assert ratio[name] == mc.get(name), f"{name} differs between the two decks"
+
+
+# column netlists at tt, each bench against the device currents of a second run
+
+def cascodes(netlist):
+    """The model and the OUT and IN cascode instances of a subcircuit written by the generator."""
+    text = netlist.read_text()
+    legs = {"OUT": [], "IN": []}
+    models = set()
+    for name, drain, model in re.findall(r"(?m)^(XC\d+[ab]?) (IN|OUT) CG \S+ \S+ (\S+)", text):
+        legs[drain].append(name.lower())
+        models.add(model)
+    assert len(models) == 1 and legs["OUT"] and legs["IN"], f"no cascodes found in {netlist}"
+    return models.pop(), legs
+
+
+def device_ratio_deck(netlists, placements, seed=None):
+    """Mirrors with OUT held at the given voltages, and 100 (Iout/Iin - 1) of each from its cascode currents."""
+    bias = bench_parameters(RATIO_DECK)
+    section = "tt_mm" if seed else "tt"
+    lines = ["mirror ratio from device currents", f".lib {model_library()} {section}",
+             *(f'.include "{path}"' for path in netlists.values())]
+    if seed:
+        lines.append(f".option seed={seed}")
+    # A device's current is taken at the last Newton iterate, which the default
+    # tolerances leave nA away from the loop's solution.
+    lines.append(".option reltol=1e-6 abstol=1e-15 vntol=1e-9")
+    lines += [f".param vdd=1.8 vcm={bias['vcm']} iin={bias['iin']}", "Vdd vdd 0 {vdd}", "Vcm vcm 0 {vcm}"]
+    lets, names = [], []
+    for label, cell, out in placements:
+        model, legs = cascodes(netlists[cell])
+        if cell.startswith("trevet_mirror_n"):
+            lines += [f"Ii{label} vdd in{label} {{iin}}", f"Vc{label} cg{label} g{label} {bias['cg_step_n']}",
+                      f"X{label} in{label} out{label} g{label} cg{label} 0 {cell}",
+                      f".nodeset v(g{label})=0.85 v(cg{label})={{0.85+{bias['cg_step_n']}}}"]
+        else:
+            lines += [f"Ii{label} in{label} 0 {{iin}}", f"Vc{label} g{label} cg{label} {bias['cg_step_p']}",
+                      f"X{label} in{label} out{label} g{label} cg{label} vdd {cell}",
+                      f".nodeset v(g{label})=1.0 v(cg{label})={{1.0-{bias['cg_step_p']}}}"]
+        lines += [f"Bg{label} g{label} 0 V = {{vdd}}/2 * (1 + tanh(2e5/{{vdd}} * (V(in{label}) - V(vcm))))",
+                  f"Vo{label} out{label} 0 {out}", f".nodeset v(in{label})={VCM}"]
+        current = {leg: " + ".join(f"abs(@m.x{label}.{device}.m{model}[id])" for device in devices)
+                   for leg, devices in legs.items()}
+        lets.append(f"let d{label} = 100 * (({current['OUT']}) / ({current['IN']}) - 1)")
+        names.append(f"d{label}")
+    lines += [".control", "op", *lets, f"print {' '.join(names)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture(scope="module")
+def column_runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("column")
+    tclsh = shutil.which("tclsh")
+    assert tclsh is not None, "tclsh is not on PATH"
+    done = subprocess.run([tclsh, str(ROOT / "layout" / "netlist.tcl"), str(folder / "spice"), *CELLS],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    netlists = {cell: folder / "spice" / f"{cell}.spice" for cell in CELLS}
+
+    seeded = bench_deck(MC_DECK, netlists.values(), models=True).replace(
+        "\n.param", f"\n.option seed={SEED}\n.param", 1)
+    ends = [(f"{polarity}{index}", cell, out) for polarity, cell in zip("np", CELLS)
+            for index, out in enumerate(WINDOW)]
+    jobs = {
+        "ratio": (bench_deck(RATIO_DECK, netlists.values(), models=True), "ratio_error_pct"),
+        "ends": (device_ratio_deck(netlists, ends), None),
+        "mc": (seeded, MC_FIGURES),
+        "mc_devices": (device_ratio_deck(netlists, [("n", CELLS[0], VCM), ("p", CELLS[1], VCM)], SEED), None),
+    }
+
+    def run(name):
+        text, figure = jobs[name]
+        if figure:
+            return measure(folder / name, name, text, figure)
+        status, log = ngspice(folder / name, name, text)
+        assert clean(status, log), f"ngspice failed ({status}):\n{log}"
+        return {key.lower(): float(number) for key, number in VALUE.findall(log)}
+
+    with ThreadPoolExecutor(2) as pool:
+        return dict(zip(jobs, pool.map(run, jobs)))
+
+
+def test_column_ratio_error_matches_window_ends(column_runs):
+    ends = column_runs["ends"]
+    for index, polarity in enumerate("np"):
+        expected = max(abs(ends[f"d{polarity}0"]), abs(ends[f"d{polarity}1"]))
+        assert expected > 1e-3, f"{CELLS[index]} shows no output resistance at all"
+        assert column_runs["ratio"][index] == pytest.approx(expected, rel=0.03)
+
+
+def test_column_mismatch_sample_matches_device_currents(column_runs):
+    devices = column_runs["mc_devices"]
+    for index, polarity in enumerate("np"):
+        expected = devices[f"d{polarity}"]
+        assert abs(expected) > 0.01, f"seed {SEED} gives {CELLS[index]} no visible mismatch"
+        assert column_runs["mc"][index] == pytest.approx(expected, rel=0.03)

@@ -9,7 +9,7 @@ What is built so far:
 | Cascode current mirror generator, six cells | `layout/trevet.tcl`, `layout/cells.tcl` | DRC and LVS in sign-off |
 | Guard ring procedure (p+ substrate, n+ in n-well) | `layout/trevet.tcl` | used by the mirrors |
 | Electro-thermal bolometer model | `model/bolometer.sp` | pytest against closed forms |
-| Mirror benches | `bench/cascode_mirror.sp`, `bench/cascode_mirror_mc.sp` | sign-off rows |
+| Mirror benches | `bench/cascode_mirror.sp`, `bench/cascode_mirror_mc.sp` | both mirror rows met, see `doc/cascode_mirror.md` |
 | Design review table | `doc/design_review.rst` | |
 
 Everything else in the plan is still open and listed in `signoff/pending`.
