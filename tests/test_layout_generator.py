@@ -146,14 +146,15 @@ def test_netlist_devices():
     assert ".subckt mirror IN OUT G CG VSS" in lines
     mains = [line for line in lines if line.startswith("XM")]
     cascodes = [line for line in lines if line.startswith("XC")]
-    assert len(mains) == 6 and len(cascodes) == 6
-    assert sum(" IN CG " in line for line in cascodes) == 2
-    assert sum(" OUT CG " in line for line in cascodes) == 4
+    # two fingers a unit, each its own device
+    assert len(mains) == 12 and len(cascodes) == 12
+    assert sum(" IN CG " in line for line in cascodes) == 4
+    assert sum(" OUT CG " in line for line in cascodes) == 8
     for line in mains:
-        assert re.search(r"\bG VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=2.5 m=2$", line), line
+        assert re.search(r"\bG VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=2.5$", line), line
     ok, output = tcl("puts [trevet::cascode_mirror_netlist mirror {device pfet_01v8_lvt w 25 l 7 wc 25 lc 1}]")
     assert ok and ".subckt mirror IN OUT G CG VDD" in output
-    assert "sky130_fd_pr__pfet_01v8_lvt L=7 W=12.5 m=2" in output
+    assert "sky130_fd_pr__pfet_01v8_lvt L=7 W=12.5\n" in output
 
 
 # a bad cell stops the build and writes no file
