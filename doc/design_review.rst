@@ -10,9 +10,10 @@ built. Whoever builds a part should read its rows here first and update the
 state when the covering test or figure exists.
 
 So far only two parts exist: the bolometer model with its pytest tests
-(``tests/test_bolometer.py``) and the cascode mirror primitive with its two
-sign-off rows (``cascode_mirror.ratio_error_pct`` at every corner and
-``cascode_mirror_mc.ratio_pct`` over 30 samples).
+(``tests/test_bolometer.py``) and the cascode mirror primitive with its
+sign-off rows (``cascode_mirror.ratio_error_pct`` at every corner, and
+``cascode_mirror_mc.ratio_pct`` for mirrors A and B and
+``cascode_mirror_mc.ratio_p_pct`` for mirror C over 30 samples).
 
 First review
 ------------

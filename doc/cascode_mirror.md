@@ -32,7 +32,7 @@ A unit is two fingers of w/2 that share one drain, so a unit is exactly a device
 
 Each main unit has its own cascode unit on a diffusion island right above it, joined to the main drain by li. The cascode islands are flanked by a dummy island at each end. The G and CG poly bars run along the rows with a contact at every unit, and the sources reach the ring on metal1 straps. The ring is p+ to substrate for NMOS and n+ in the n-well for PMOS, drawn by `trevet::guard_ring_draw`, which later primitives share.
 
-The check stops the build with a message, and writes nothing, for an unknown device or parameter, a finger under the device's minimum width or a length under its minimum, a size off the 0.005 um grid, a cascode too long to fit over its main unit (lc at most l - 0.295 um), a common-centroid ratio with both legs odd, and a row longer than 400 um. `tests/test_layout_generator.py` holds a case just inside and just past each of these.
+The check stops the build with a message, and writes nothing, for an unknown device or parameter, a finger under the device's minimum width or a length under its minimum, a size off the 0.005 um grid, a cascode too long to fit over its main unit (lc at most l - 0.295 um), a common-centroid ratio with both legs odd, and a row longer than 400 um. `tests/test_layout_generator.py` holds a failing case for each of these, and a passing case just inside every size limit.
 
 ## Cells
 
