@@ -53,7 +53,7 @@ The areas are signoff's, ring included. The small and large cells prove the gene
 
 ## Sizing
 
-The main devices follow the plan's mismatch budget (100 um2 of nfet gate and 350 um2 of pfet gate per leg). The cascodes are wide and short, so that their overdrive is small and the NMOS output can go down to 0.5 V with the main device still saturated. At wc 5 the n_col output at 0.5 V pushed the main device out of saturation when hot (0.23 % at ss_hot_high), so wc is 20. Mismatch comes from the main devices, and the cascode size hardly moves it.
+The main devices follow the plan's mismatch budget (100 um2 of nfet gate and 350 um2 of pfet gate per leg). The cascodes are wide and short, so that their overdrive is small and the NMOS output can go down to 0.5 V with the main device still saturated. With wc 5, `bench/cascode_mirror.sp` on the schematic netlist at ss_hot_high gave 0.234 % for n_col, so wc is 20 (0.068 % in the same run). Mismatch comes from the main devices, and the cascode size hardly moves it.
 
 The benches bias CG a fixed step from G: V(CG) = V(G) + 0.18 V for NMOS and V(G) - 0.3 V for PMOS. Both gates move with the threshold, so the main drain keeps its margin from cold to hot, and a level shifter off the gate line can give the same step in the column. The input is held at VCM by a stand-in amplifier of gain 1e5 whose output is clamped between the rails.
 
@@ -74,4 +74,4 @@ These figures come from `signoff run signoff/primitives.toml` on the extracted l
 | n_col (row mirror_mismatch) | 0.248 | 0.5 |
 | p_col (row mirror_mismatch_p) | 0.364 | 0.5 |
 
-The worst ratio error is at the NMOS output's low end when hot, where the output cascode is only 13 to 21 mV above its own saturation voltage. `tests/test_mirror_bench.py` compares the bench's figures at tt with a second simulation that reads the cascode currents at the window's ends and for one seeded mismatch sample, and runs the bench's measurement on behavioural stand-ins of known error.
+The worst ratio error is at the NMOS output's low end when hot. There `doc/studies/cascode_mirror/margin.sp` (schematic, OUT at 0.5 V) puts the output cascode only 13 mV above its saturation voltage at ss_hot_high and 21 mV at ff_hot_low (1.62 V, ff, 85 C), with the main device 61 to 62 mV above its own. `tests/test_mirror_bench.py` compares the bench's figures at tt with a second simulation that reads the cascode currents at the window's ends and for one seeded mismatch sample, and runs the bench's measurement on behavioural stand-ins of known error.
