@@ -6,9 +6,13 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 BUILD := build
 PYTHON ?= python3
 
-LAYOUT_SOURCES := layout/trevet.tcl layout/cells.tcl
+LAYOUT_SOURCES := $(wildcard layout/*.tcl)
 CELLS := $(shell tclsh layout/list_cells.tcl)
+ifneq ($(.SHELLSTATUS),0)
+$(error layout/list_cells.tcl failed)
+endif
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+MAG := $(CELLS:%=$(BUILD)/mag/%.mag)
 SPICE := $(CELLS:%=$(BUILD)/spice/%.spice)
 
 .PHONY: all layout netlists test unit signoff clean
@@ -18,14 +22,16 @@ all: layout netlists
 layout: $(BUILD)/gds/.stamp
 netlists: $(SPICE)
 
-$(BUILD)/gds/.stamp: $(LAYOUT_SOURCES) layout/build.tcl
+# Magic exits 0 after most errors, so its log is checked line by line
+$(BUILD)/gds/.stamp: $(LAYOUT_SOURCES)
+	rm -f $@
 	mkdir -p $(BUILD)/gds
-	TREVET_OUT=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > $(BUILD)/layout.log 2>&1 || (cat $(BUILD)/layout.log; exit 1)
-	grep -E '^trevet_.*: drc' $(BUILD)/layout.log
+	TREVET_OUT=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > $(BUILD)/layout.log 2>&1 < /dev/null || (cat $(BUILD)/layout.log; exit 1)
+	tclsh layout/check_log.tcl $(BUILD)/layout.log || (cat $(BUILD)/layout.log; rm -f $(GDS) $(MAG); exit 1)
 	@for cell in $(CELLS); do test -s $(BUILD)/gds/$$cell.gds || { echo "missing $$cell.gds"; exit 1; }; done
 	touch $@
 
-$(BUILD)/spice/%.spice: $(LAYOUT_SOURCES) layout/netlist.tcl
+$(BUILD)/spice/%.spice: $(LAYOUT_SOURCES)
 	tclsh layout/netlist.tcl $(BUILD)/spice $*
 
 test: all unit signoff

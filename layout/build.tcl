@@ -1,44 +1,71 @@
 # Magic batch build: draws every cell of cells.tcl and writes its GDS and .mag
 # usage: magic -dnull -noconsole -rcfile <sky130A.magicrc> build.tcl, with
 # TREVET_OUT set to the build folder and optionally TREVET_CELLS to a subset
-set here [file dirname [file normalize [info script]]]
-source [file join $here trevet.tcl]
-if {[info exists ::env(TREVET_CELLS_FILE)]} {
-    source $::env(TREVET_CELLS_FILE)
-} else {
-    source [file join $here cells.tcl]
-}
 
-set out [file normalize $::env(TREVET_OUT)]
-set only {}
-if {[info exists ::env(TREVET_CELLS)]} {set only $::env(TREVET_CELLS)}
-file mkdir [file join $out gds] [file join $out mag]
-
-set failed 0
-foreach {name generator parameters} $trevet_cells {
-    if {$only ne {} && $name ni $only} continue
-    if {[catch {trevet::${generator}_check $parameters} message]} {
-        puts stderr "$name: $message"
-        set failed 1
-        continue
+# Magic prints a Tcl error in a script and still exits 0, so every error is
+# caught here and turned into exit 1.
+proc build {} {
+    global env
+    set here [file dirname [file normalize [info script]]]
+    if {[tech name] ne "sky130A"} {
+        error "trevet: Magic runs technology '[tech name]', not sky130A"
     }
-    load $name -silent
-    select top cell
-    erase *
-    trevet::${generator}_draw $parameters
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    set errors [drc listall count total]
-    puts "$name: drc $errors"
-    set back [pwd]
-    cd [file join $out mag]
-    save $name
-    gds write [file join .. gds $name.gds]
-    cd $back
+    source [file join $here trevet.tcl]
+    if {[info exists env(TREVET_CELLS_FILE)]} {
+        source $env(TREVET_CELLS_FILE)
+    } else {
+        source [file join $here cells.tcl]
+    }
+    set cells $trevet_cells
+
+    set out [file normalize $env(TREVET_OUT)]
+    set only {}
+    if {[info exists env(TREVET_CELLS)]} {set only $env(TREVET_CELLS)}
+    file mkdir [file join $out gds] [file join $out mag]
+
+    # old outputs go first, so that a failed build leaves none behind
+    set chosen {}
+    set names {}
+    foreach {name generator parameters} $cells {
+        if {$only ne {} && $name ni $only} continue
+        trevet::cell_name $name
+        if {$name in $names} {error "trevet: cell $name is listed twice"}
+        lappend names $name
+        file delete [file join $out gds $name.gds] [file join $out mag $name.mag]
+        lappend chosen $name $generator $parameters
+    }
+
+    foreach {name generator parameters} $chosen {
+        if {[catch {trevet::${generator}_check $parameters} message]} {
+            error "$name: $message"
+        }
+    }
+
+    foreach {name generator parameters} $chosen {
+        load $name -silent
+        select top cell
+        erase *
+        if {[catch {trevet::${generator}_draw $parameters} message]} {
+            error "$name: draw failed: $message"
+        }
+        select top cell
+        set back [pwd]
+        cd [file join $out mag]
+        save $name
+        gds write [file join .. gds $name.gds]
+        cd $back
+        foreach file [list [file join $out mag $name.mag] [file join $out gds $name.gds]] {
+            if {![file exists $file] || [file size $file] == 0} {
+                error "$name: Magic wrote no [file tail $file]"
+            }
+        }
+        puts "trevet build: $name written"
+    }
+    puts "trevet build: [expr {[llength $chosen] / 3}] cells done"
 }
-if {$failed} {
+
+if {[catch build message]} {
+    puts stderr "trevet build: $message"
     puts stderr "layout build failed"
     exit 1
 }

@@ -7,10 +7,24 @@ source [file join $here cells.tcl]
 lassign $argv out
 set only [lrange $argv 1 end]
 file mkdir $out
+set names {}
+foreach {name generator parameters} $trevet_cells {lappend names $name}
+foreach name $only {
+    if {$name ni $names} {
+        puts stderr "trevet: no cell '$name' in the cell list"
+        exit 1
+    }
+}
 foreach {name generator parameters} $trevet_cells {
     if {$only ne {} && $name ni $only} continue
-    set text [trevet::${generator}_netlist $name $parameters]
-    set file [open [file join $out $name.spice] w]
+    set path [file join $out $name.spice]
+    file delete $path
+    if {[catch {trevet::${generator}_netlist $name $parameters} text]} {
+        puts stderr "$name: $text"
+        exit 1
+    }
+    set file [open $path.part w]
     puts -nonewline $file $text
     close $file
+    file rename -force $path.part $path
 }

@@ -1,0 +1,167 @@
+"""The layout build in Magic, the netlist script and the build log check."""
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MAGICRC = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+CASES = ROOT / "tests" / "cases"
+GOOD = "device nfet_01v8 w 1 l 0.15 wc 1 lc 0.15 nin 1 ratio 1 pattern id"
+
+
+def tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not on PATH"
+    return path
+
+
+def magic_build(folder, cells):
+    """Builds the cells of a list written here; returns the result and the files written."""
+    assert MAGICRC.is_file(), f"missing {MAGICRC}"
+    listing = folder / "cells.tcl"
+    listing.write_text("set trevet_cells {\n" + "".join(f"    {{{n}}} {g} {{{p}}}\n" for n, g, p in cells) + "}\n")
+    environment = dict(os.environ, TREVET_OUT=str(folder / "out"), TREVET_CELLS_FILE=str(listing))
+    result = subprocess.run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(MAGICRC),
+                             str(ROOT / "layout" / "build.tcl")],
+                            cwd=folder, env=environment, capture_output=True, text=True,
+                            timeout=300, stdin=subprocess.DEVNULL)
+    return result
+
+
+def written(folder):
+    return sorted(p.relative_to(folder).as_posix() for p in (folder / "out").rglob("*") if p.is_file())
+
+
+# a cell that the check refuses stops the build before anything is drawn
+
+@pytest.mark.parametrize("name, parameters, words", [
+    ("bad_mirror", "device nfet_01v8 w 0.5 l 1", "bad_mirror: trevet: cascode mirror w 0.5 gives fingers of 0.25 um"),
+    ("bad_mirror", GOOD + " w 2", "bad_mirror: trevet: cascode mirror parameter 'w' is given twice"),
+    ("bad_mirror", GOOD.replace("w 1", "w Inf"), "bad_mirror: trevet: cascode mirror w 'Inf' is not a number"),
+    ("bad mirror", GOOD, "trevet: cell name 'bad mirror' must be"),
+    ("bad;mirror", GOOD, "trevet: cell name 'bad;mirror' must be"),
+    ("", GOOD, "trevet: cell name '' must be"),
+])
+def test_build_writes_nothing_for_a_bad_cell(tmp_path, name, parameters, words):
+    # a good cell first: nothing at all is drawn once any cell is refused
+    result = magic_build(tmp_path, [("good_mirror", "cascode_mirror", GOOD), (name, "cascode_mirror", parameters)])
+    assert result.returncode != 0, result.stdout
+    assert words in result.stderr, result.stderr
+    assert written(tmp_path) == []
+
+
+def test_build_removes_old_outputs(tmp_path):
+    for sub in ("gds", "mag"):
+        (tmp_path / "out" / sub).mkdir(parents=True)
+    for stale in ("gds/good_mirror.gds", "mag/good_mirror.mag", "gds/bad_mirror.gds", "mag/bad_mirror.mag"):
+        (tmp_path / "out" / stale).write_text("stale\n")
+    (tmp_path / "out" / "gds" / "other_cell.gds").write_text("not ours\n")
+    result = magic_build(tmp_path, [("good_mirror", "cascode_mirror", GOOD),
+                                    ("bad_mirror", "cascode_mirror", "device nfet_01v8 w 0.5")])
+    assert result.returncode != 0
+    assert written(tmp_path) == ["out/gds/other_cell.gds"]
+
+
+def test_build_of_any_cell_name(tmp_path):
+    # no name pattern is assumed: the log check reads every line instead
+    result = magic_build(tmp_path, [("plain_mirror", "cascode_mirror", GOOD)])
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert written(tmp_path) == ["out/gds/plain_mirror.gds", "out/mag/plain_mirror.mag"]
+    log = tmp_path / "layout.log"
+    log.write_text(result.stdout + result.stderr)
+    assert check_log(log).returncode == 0
+
+
+# the netlist script
+
+def netlist(folder, *cells):
+    return subprocess.run([tool("tclsh"), str(ROOT / "layout" / "netlist.tcl"), str(folder), *cells],
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_netlist_of_an_unknown_cell_fails(tmp_path):
+    (tmp_path / "trevet_mirror_nokit.spice").write_text("stale\n")
+    result = netlist(tmp_path, "trevet_mirror_nokit")
+    assert result.returncode != 0
+    assert "no cell 'trevet_mirror_nokit'" in result.stderr
+
+
+def test_netlist_replaces_an_old_file(tmp_path):
+    (tmp_path / "trevet_mirror_n_col.spice").write_text("stale\n")
+    result = netlist(tmp_path, "trevet_mirror_n_col")
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "trevet_mirror_n_col.spice").read_text()
+    assert text.startswith("* trevet cascode mirror") and ".ends trevet_mirror_n_col" in text
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["trevet_mirror_n_col.spice"]
+
+
+# the build log check
+
+def check_log(path):
+    return subprocess.run([tool("tclsh"), str(ROOT / "layout" / "check_log.tcl"), str(path)],
+                          capture_output=True, text=True, timeout=60)
+
+
+@pytest.mark.parametrize("case, words", [
+    ("build_log_clean.txt", None),
+    ("build_log_bad_layer.txt", "unexpected line from Magic: Unrecognized layer: polysilicide"),
+    ("build_log_bad_coordinate.txt", "unexpected line from Magic: Coordinate value cannot be parsed"),
+    ("build_log_unfinished.txt", "the build did not finish"),
+    ("build_log_no_script.txt", "Magic never loaded the build script"),
+    ("build_log_garbled.txt", "unexpected line from Magic"),
+    ("no_such_build.txt", "no build log at"),
+])
+def test_build_log_check(case, words):
+    result = check_log(CASES / case)
+    if words is None:
+        assert result.returncode == 0, result.stderr
+    else:
+        assert result.returncode != 0
+        assert words in result.stderr, result.stderr
+
+
+# planted build faults, applied to a copy of the tree
+
+def tree_copy(destination):
+    files = subprocess.run(["git", "ls-files", "-co", "--exclude-standard", "-z"], cwd=ROOT,
+                           capture_output=True, text=True, check=True).stdout.split("\0")
+    for name in filter(None, files):
+        source = ROOT / name
+        if source.is_file():
+            target = destination / name
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(source, target)
+    return destination
+
+
+def make_layout(tree):
+    return subprocess.run([tool("make"), "layout"], cwd=tree, capture_output=True, text=True,
+                          timeout=600, stdin=subprocess.DEVNULL)
+
+
+@pytest.mark.parametrize("fault, words", [
+    ("draw_error_after_check.patch", "trevet_mirror_n_col: draw failed: planted draw error"),
+    ("draw_unknown_layer.patch", "unexpected line from Magic: Unrecognized layer: polysilicide"),
+])
+def test_make_fails_on_a_planted_draw_fault(tmp_path, fault, words):
+    tree = tree_copy(tmp_path / "tree")
+    first = make_layout(tree)
+    assert first.returncode == 0, first.stdout + first.stderr
+    assert list((tree / "build" / "gds").glob("*.gds"))
+
+    patch = (ROOT / "tests" / "faults" / fault)
+    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+    applied = subprocess.run([tool("patch"), "-p1", "-i", str(patch)], cwd=tree, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    second = make_layout(tree)
+    assert second.returncode != 0
+    assert words in second.stdout + second.stderr
+    assert not (tree / "build" / "gds" / ".stamp").exists()
+    assert list((tree / "build" / "gds").glob("*.gds")) == []
+    assert list((tree / "build" / "mag").glob("*.mag")) == []

@@ -6,8 +6,10 @@ What is built so far:
 
 | Part | Where | State |
 |---|---|---|
-| Cascode current mirror generator, six cells | `layout/trevet.tcl`, `layout/cells.tcl` | DRC and LVS in sign-off |
-| Guard ring procedure (p+ substrate, n+ in n-well) | `layout/trevet.tcl` | used by the mirrors |
+| Cascode current mirror generator, six cells | `layout/cascode_mirror.tcl`, `layout/cells.tcl` | DRC and LVS in sign-off |
+| Argument checks and drawing helpers shared by every generator | `layout/arguments.tcl`, `layout/draw.tcl` | |
+| Guard ring procedure (p+ substrate, n+ in n-well) | `layout/guard_ring.tcl` | used by the mirrors |
+| Generator sweep, 16 mirror sizes that no cell uses | `layout/sweep.tcl` | DRC and LVS in sign-off |
 | Electro-thermal bolometer model | `model/bolometer.sp` | pytest against closed forms |
 | Mirror benches | `bench/cascode_mirror.sp`, `bench/cascode_mirror_mc.sp` | both mirror rows met, see `doc/cascode_mirror.md` |
 | Design review table | `doc/design_review.rst` | |
@@ -22,6 +24,8 @@ make test   # unit tests, then sign-off of every configuration
 ```
 
 CI runs `.ci/run`, which installs what is missing and then runs `make test`.
+
+`make` fails on any error that Magic reports while drawing, and leaves no GDS behind for a run that failed. The build's log check is described in `doc/cascode_mirror.md`.
 
 ## Tools
 
@@ -45,7 +49,7 @@ The specification's limits are the locked files `signoff/primitives.limits.toml`
 
 | Folder | Contents |
 |---|---|
-| `layout/` | Magic Tcl generators, the list of cells, the build and netlist scripts |
+| `layout/` | Magic Tcl: one file a primitive, the shared checks, drawing helpers and guard ring, the list of cells and the sweep, the build, its log check and the netlist script |
 | `model/` | bolometer subcircuits for ngspice |
 | `bench/` | ngspice decks for sign-off |
 | `signoff/` | configurations, locked limits, `pending` |
