@@ -10,50 +10,68 @@ The cascode mirror is the primitive that the column's current subtraction is bui
 | OUT | cascode drains of the output leg |
 | G | gates of the main devices |
 | CG | gates of the cascodes |
-| VSS or VDD | sources, body and guard ring (VSS for NMOS, VDD for PMOS) |
+| VSS or VDD | sources, body, tap strip and guard ring (VSS for NMOS, VDD for PMOS) |
 
 Every port is labelled on metal in the top cell: IN, OUT, G and CG on metal2 buses that run the full width of the cell, and the rail on the ring's metal1.
 
 ## Generator
 
-`layout/trevet.tcl` holds the procedures `trevet::cascode_mirror_defaults`, `_check`, `_draw` and `_netlist`, in the style of the PDK's own device generators. The check and netlist procedures run in plain tclsh, and the netlist never reads the layout.
+`layout/cascode_mirror.tcl` holds `trevet::cascode_mirror_defaults`, `_check`, `_plan`, `_draw` and `_netlist`, in the style of the PDK's own device generators. The check, the plan and the netlist run in plain tclsh, and the netlist never reads the layout. `layout/trevet.tcl` loads the library: the device table and drawing rules, the argument checks that every generator shares (`layout/arguments.tcl`), the drawing helpers (`layout/draw.tcl`) and the guard ring (`layout/guard_ring.tcl`).
 
-| Argument | Meaning | Default |
-|---|---|---|
-| device | nfet_01v8, nfet_01v8_lvt, pfet_01v8 or pfet_01v8_lvt | nfet_01v8 |
-| w, l | unit width and length of the main devices, in um | 5, 10 |
-| nin | units in the input leg | 2 |
-| ratio | output units over input units, an integer | 1 |
-| wc, lc | unit width and length of the cascodes | 5, 1 |
-| pattern | cc (common centroid) or id (interdigitated) | cc |
-| dummies | dummy fingers at each end of the main row | 1 |
+| Argument | Meaning | Default | Accepted |
+|---|---|---|---|
+| device | nfet_01v8, nfet_01v8_lvt, pfet_01v8 or pfet_01v8_lvt | nfet_01v8 | |
+| w, l | unit width and length of the main devices, in um | 5, 10 | w/2 at least 0.42 and on the 0.005 um grid; l from the device minimum to 100 |
+| wc, lc | unit width and length of the cascodes | 5, 1 | as w and l |
+| nin | units in the input leg | 2 | 1 to 1000 |
+| ratio | output units over input units, an integer | 1 | 1 to 1000 |
+| pattern | cc (common centroid) or id (interdigitated) | cc | |
+| dummies | dummy fingers at each end of the main row | 1 | 1 to 8 |
+| ring | guard ring width, in um | 0.41 | 0.41 to 2.5, on the grid |
 
-A unit is two fingers of w/2 that share one drain, so a unit is exactly a device of width w and the main row alternates source and drain without breaks. The main row holds the input units (A) and output units (B) in the chosen order, with dummies at both ends whose gates and diffusions sit on the rail. A common-centroid row is a palindrome, so A and B have the same centroid. It needs an even count of A or of B, so 1:1 with one unit each must use `id`.
+The device minimum length is 0.15 um, or 0.35 um for pfet_01v8_lvt. A unit is two fingers of w/2 that share one drain, so a unit is exactly a device of width w and the main row alternates source and drain without breaks. The main row holds the input units (A) and output units (B) in the chosen order, with dummies at both ends whose gates and diffusions sit on the rail. A common-centroid row is a palindrome, so A and B have the same centroid. It needs an even count of A or of B, so 1:1 with one unit each must use `id`.
 
-Each main unit has its own cascode unit on a diffusion island right above it, joined to the main drain by li. The cascode islands are flanked by a dummy island at each end. The G and CG poly bars run along the rows with a contact at every unit, and the sources reach the ring on metal1 straps. The ring is p+ to substrate for NMOS and n+ in the n-well for PMOS, drawn by `trevet::guard_ring_draw`, which later primitives share.
+Each main unit has its own cascode unit on a diffusion island right above it. A tap strip runs between the two rows, contacted along its whole length and joined to the ring at both ends, so no diffusion of a tall row is far from a tap. The main drain reaches the island's two sources on a metal1 link that crosses the strip, because the strip's li fills the gap between the rows. Where a cascode island is wider than its main unit (a short main device), the main row's source and drain regions widen until the islands fit, in steps of 0.01 um so that every region centre stays on the grid. The G and CG poly bars run along the rows with a contact at every unit, and the sources reach the ring on metal1 straps. The ring is p+ to substrate for NMOS and n+ in the n-well for PMOS.
 
-The check stops the build with a message, and writes nothing, for an unknown device or parameter, a finger under the device's minimum width or a length under its minimum, a size off the 0.005 um grid, a cascode too long to fit over its main unit (lc at most l - 0.295 um), a common-centroid ratio with both legs odd, and a row longer than 400 um. `tests/test_layout_generator.py` holds a failing case for each of these, and a passing case just inside every size limit.
+The check refuses, with a message that starts with `trevet:` and names the value, anything that it cannot draw clean:
+
+- an unknown device or parameter, a parameter given twice, or a list that is not name and value pairs;
+- a value that is not a plain decimal number (Inf, NaN, hex, an empty string), and whole numbers with a fraction; a leading zero is read as decimal, never as octal;
+- a finger or length off the 0.005 um grid, or outside the bounds in the table;
+- a common-centroid ratio with both legs odd;
+- a cell wider than 400 um, counted over the whole drawing with dummies, dummy islands and ring;
+- any diffusion more than 14.9 um from a tap contact, which is Magic's reach for LU.2 and LU.3 (14.915 um) less a margin.
+
+The last bound takes the place of a limit on w. The reach is the larger of two figures: the middle of the main row between the ring's bottom contacts and the strip, and the middle of the cascode row between the strip and the ring's top contacts. With the default ring this allows w up to 55.26 um and wc up to 54.22 um. A wider ring moves its contacts out, so a 2.5 um ring allows wc up to 52.12 um. A cell drawn just past either edge, with the check relaxed, fails LU.2 or LU.3 in Magic (probe at 15.33 and 15.37 um), and the sweep holds a cell at each edge that passes. A ring is at most 2.5 um wide, because metal1 over 3 um wide brings met1.3a spacing to the dummy straps that join it.
+
+Cell names must be a letter and then up to 63 letters, digits or underscores, which Magic, GDS and SPICE all take whole. The netlist procedure and the build check the name.
+
+`tests/test_layout_generator.py` holds a case just inside and just past every bound, each bad input above, and a drawing run with Magic's commands replaced by stubs, which asserts that every cut of every listed cell and of rings of odd widths keeps its full size on the grid. The drawing helper `trevet::rect` rounds each edge half up with a small offset, so two edges that lie half a grid step off move together. Before, they could round apart and turn a 0.17 um cut into 0.165 um, for which Magic writes no contact.
+
+## Build
+
+`make` draws every cell of `layout/cells.tcl` in one Magic run (`layout/build.tcl`) and writes each netlist with `layout/netlist.tcl`. The build checks every cell before it draws any, deletes a cell's old GDS and .mag before it draws it, and turns any Tcl error into exit 1. Magic only prints a complaint for an unknown layer or a coordinate that it cannot parse, so `layout/check_log.tcl` reads the log and fails on any line that the build did not print itself. A failed check removes the GDS and .mag files of the run. DRC is left to signoff. Two planted faults guard this, as `make layout` on a patched copy: `draw_error_after_check` and `draw_unknown_layer` in `tests/faults/`, both [[fault]] entries of `signoff/primitives.toml` and both run again by `tests/test_layout_build.py`.
 
 ## Cells
 
 The cells that `make` builds are listed in `layout/cells.tcl`.
 
-| Cell | Device | Unit w/l | Units in/out | Use |
-|---|---|---|---|---|
 | Cell | Device | Unit w/l | Cascode wc/lc | Units in/out | Area (um2) | Use |
 |---|---|---|---|---|---|---|
-| trevet_mirror_n_col | nfet_01v8 | 5/10 | 20/1 | 2/2 | 1894 | mirrors A and B |
-| trevet_mirror_p_col | pfet_01v8_lvt | 25/7 | 25/1 | 2/2 | 2305 | mirror C |
-| trevet_mirror_n_small | nfet_01v8 | 1/1 | 8/0.5 | 1/2 | 126 | small size |
-| trevet_mirror_n_large | nfet_01v8 | 10/10 | 20/1 | 4/4 | 3845 | large size |
-| trevet_mirror_p_small | pfet_01v8 | 2/1 | 8/0.3 | 1/2 | 135 | small size, standard threshold |
-| trevet_mirror_p_large | pfet_01v8_lvt | 25/10 | 25/1 | 4/4 | 5744 | large size |
+| trevet_mirror_n_col | nfet_01v8 | 5/10 | 20/1 | 2/2 | 1931 | mirrors A and B |
+| trevet_mirror_p_col | pfet_01v8_lvt | 25/10 | 25/1 | 2/2 | 3260 | mirror C |
+| trevet_mirror_n_small | nfet_01v8 | 1/1 | 8/0.5 | 1/2 | 130 | small size |
+| trevet_mirror_n_large | nfet_01v8 | 10/10 | 20/1 | 4/4 | 3911 | large size |
+| trevet_mirror_p_small | pfet_01v8 | 2/1 | 8/0.3 | 1/2 | 139 | small size, standard threshold |
+| trevet_mirror_p_large | pfet_01v8_lvt | 25/10 | 25/1 | 4/4 | 5810 | large size |
 
-The areas are signoff's, ring included. The small and large cells prove the generator at the ends of its range in DRC and LVS, and no bench measures them. Note that the small NMOS cell cannot hold 0.2 % at 12.5 uA, because its 1/1 main device leaves too little drain margin under a cascode of at most 0.705 um, and it is meant for a few uA.
+The areas are signoff's, ring included, from `signoff run signoff/primitives.toml`. The tap strip added 0.35 um to each cell's height. The small and large cells prove the generator at the ends of its range in DRC and LVS, and no bench measures them. The small NMOS cell is meant for a few uA, because its 1/1 main device leaves little drain margin at 12.5 uA. The old limit on the cascode length no longer holds it back, but it was not resized.
+
+`layout/sweep.tcl` adds 16 cells of sizes that no product cell uses, which signoff checks in DRC and LVS with the others. They cover the four devices, both patterns, 1 to 3 dummies, odd multiples of 5 nm in l, lc, w/2 and the ring width, every device at its minimum length, a cascode twenty times longer than its main device, rows past 30 um wide with w + wc from 52 to 100 um, a row 399.8 um wide against the 400 um limit, and one cell at each latch-up edge. Every later primitive adds its own sizes to the same file.
 
 ## Sizing
 
-The main devices follow the plan's mismatch budget (100 um2 of nfet gate and 350 um2 of pfet gate per leg). The cascodes are wide and short, so that their overdrive is small and the NMOS output can go down to 0.5 V with the main device still saturated. With wc 5, `bench/cascode_mirror.sp` on the schematic netlist at ss_hot_high gave 0.234 % for n_col, so wc is 20 (0.068 % in the same run). Mismatch comes from the main devices, and the cascode size hardly moves it.
+The main devices follow the plan's mismatch budget. Mirrors A and B use 100 um2 of nfet gate per leg. Mirror C uses 500 um2 of pfet_01v8_lvt gate per leg, more than the plan's 350 um2 (see Results). The cascodes are wide and short, so that their overdrive is small and the NMOS output can go down to 0.5 V with the main device still saturated. With wc 5, `bench/cascode_mirror.sp` on the schematic netlist at ss_hot_high gave 0.234 % for n_col, so wc is 20 (0.068 % in the same run). Mismatch comes from the main devices, and the cascode size hardly moves it.
 
 The benches bias CG a fixed step from G: V(CG) = V(G) + 0.18 V for NMOS and V(G) - 0.3 V for PMOS. Both gates move with the threshold, so the main drain keeps its margin from cold to hot, and a level shifter off the gate line can give the same step in the column. The input is held at VCM by a stand-in amplifier of gain 1e5 whose output is clamped between the rails.
 
@@ -63,15 +81,24 @@ These figures come from `signoff run signoff/primitives.toml` on the extracted l
 
 | Corner | n_col ratio error (%) | p_col ratio error (%) |
 |---|---|---|
-| tt_nom | 0.027 | 0.014 |
-| ss_cold_low | 0.015 | 0.015 |
+| tt_nom | 0.027 | 0.011 |
+| ss_cold_low | 0.015 | 0.012 |
 | ff_hot_low | 0.060 | 0.022 |
-| ss_hot_high | 0.068 | 0.014 |
-| ff_cold_high | 0.016 | 0.011 |
+| ss_hot_high | 0.068 | 0.011 |
+| ff_cold_high | 0.016 | 0.009 |
 
 | Mismatch, tt_nom, 30 samples | sigma (%) | Limit (%) |
 |---|---|---|
-| n_col (row mirror_mismatch) | 0.248 | 0.5 |
-| p_col (row mirror_mismatch_p) | 0.364 | 0.5 |
+| n_col (row mirror_mismatch) | 0.328 | 0.5 |
+| p_col (row mirror_mismatch_p) | 0.373 | 0.5 |
+
+A sigma from 30 samples carries about 13 % of standard error, so the bench was also run over seeds 1 to 300 on the extracted cells with `doc/studies/cascode_mirror/mismatch_seeds.tcl`, after `signoff extract signoff/primitives.toml trevet_mirror_n_col trevet_mirror_p_col`. Its seeds 1 to 30 repeat signoff's figures to every digit.
+
+| Cells, extracted | n_col sigma (%) | p_col sigma (%) | p_col, blocks of 30 seeds (%) |
+|---|---|---|---|
+| mirror C 25/7, drawn before the tap strip | 0.301 | 0.443 | 0.364 to 0.570 |
+| mirror C 25/10, as now | 0.297 | 0.345 | 0.291 to 0.395 |
+
+At 25/7 mirror C sat too close to its limit: one block of 30 seeds in ten read over 0.5 %, and the row's own 0.364 % was a lucky block. Redrawing the cells with the tap strip changed the order of the extracted devices, and with it each seed's draws, and the row then read 0.5002 %, just over its limit. The longer device brings the 300-seed figure to 0.345 %, close to the 0.371 % that scaling 0.443 % by the square root of the gate area predicts. On the schematic netlists the same study gives 0.287 % for n_col and 0.301 % for p_col. The extracted p_col reads higher than its schematic by about two standard errors of the 300-seed figures, and the reason was not looked into.
 
 The worst ratio error is at the NMOS output's low end when hot. There `doc/studies/cascode_mirror/margin.sp` (schematic, OUT at 0.5 V) puts the output cascode only 13 mV above its saturation voltage at ss_hot_high and 21 mV at ff_hot_low (1.62 V, ff, 85 C), with the main device 61 to 62 mV above its own. `tests/test_mirror_bench.py` compares the bench's figures at tt with a second simulation that reads the cascode currents at the window's ends and for one seeded mismatch sample, and runs the bench's measurement on behavioural stand-ins of known error.
