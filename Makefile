@@ -2,6 +2,8 @@
 
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
+# Magic's rc file and signoff read the kit from the environment
+export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 BUILD := build
 PYTHON ?= python3
