@@ -23,14 +23,20 @@ proc build {} {
     if {[info exists env(TREVET_CELLS)]} {set only $env(TREVET_CELLS)}
     file mkdir [file join $out gds] [file join $out mag]
 
-    # old outputs go first, so that a failed build leaves none behind
-    set chosen {}
     set names {}
     foreach {name generator parameters} $cells {
-        if {$only ne {} && $name ni $only} continue
         trevet::cell_name $name
         if {$name in $names} {error "trevet: cell $name is listed twice"}
         lappend names $name
+    }
+    foreach name $only {
+        if {$name ni $names} {error "trevet: no cell '$name' in the cell list"}
+    }
+
+    # old outputs go first, so that a failed build leaves none behind
+    set chosen {}
+    foreach {name generator parameters} $cells {
+        if {$only ne {} && $name ni $only} continue
         file delete [file join $out gds $name.gds] [file join $out mag $name.mag]
         lappend chosen $name $generator $parameters
     }

@@ -129,9 +129,8 @@ proc trevet::cascode_mirror_plan {p} {
     set height [expr {$y_top + 2 * $outside}]
 
     # latch-up reach from the ring's contact rows and the strip's
-    set ring_inset [expr {[steps [expr {($ring - $cut) / 2.0 - $grid / 2.0}]] * $grid}]
-    set ring_edge [expr {$ring - $ring_inset - $cut}]
-    set strip_inset [expr {($tap - $cut) / 2.0}]
+    set ring_edge [expr {$ring - [tap_inset $ring] - $cut}]
+    set strip_inset [tap_inset $tap]
     set reach [expr {max([farthest $y_main $y_main2 -$ring_edge [expr {$y_tap + $strip_inset}]], \
         [farthest $y_casc $y_casc2 [expr {$y_tap + $strip_inset + $cut}] [expr {$y_top + $ring_edge}]])}]
 

@@ -58,21 +58,3 @@ proc trevet::via_stack {cx cy} {
     crect via1 $cx $cy $via_pad $via_pad
     crect m2 $cx $cy $via_pad [expr {$via_pad + 0.06}]
 }
-
-# A tap strip across a row, joined at both ends to the ring's sides, so that
-# the diffusion of a tall row stays within reach of a tap contact. Contacted
-# and covered with li along its whole length; it carries no metal1.
-proc trevet::tap_strip {type x1 y1 x2} {
-    variable tap
-    variable cut
-    switch $type {
-        psub  {set diffusion psubdiff; set contact psc}
-        nwell {set diffusion nsubdiff; set contact nsc}
-    }
-    set y2 [expr {$y1 + $tap}]
-    set inset [expr {[steps [expr {($tap - $cut) / 2.0}]] * $::trevet::grid}]
-    rect $diffusion $x1 $y1 $x2 $y2
-    rect li $x1 $y1 $x2 $y2
-    rect $contact [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
-        [expr {$x2 - $inset}] [expr {$y1 + $inset + $cut}]
-}

@@ -1,4 +1,21 @@
-# Guard rings
+# Guard rings and tap strips
+
+# diffusion and contact of a tap of each type
+proc trevet::tap_layers {type} {
+    switch $type {
+        psub    {return {psubdiff psc}}
+        nwell   {return {nsubdiff nsc}}
+        default {error "trevet: unknown tap type '$type' (known: psub, nwell)"}
+    }
+}
+
+# Offset of a tap's contact row from its edge, on the grid and rounded down,
+# so an odd tap width keeps whole cuts. The latch-up reach reads it too.
+proc trevet::tap_inset {width} {
+    variable cut
+    variable grid
+    return [expr {[steps [expr {($width - $cut) / 2.0 - $grid / 2.0}]] * $grid}]
+}
 
 proc trevet::guard_ring_check {type x1 y1 x2 y2 width} {
     variable tap
@@ -26,17 +43,13 @@ proc trevet::guard_ring_draw {type x1 y1 x2 y2 {width ""}} {
     variable well_over
     if {$width eq ""} {set width $tap}
     lassign [guard_ring_check $type $x1 $y1 $x2 $y2 $width] type x1 y1 x2 y2 width
-    switch $type {
-        psub  {set diffusion psubdiff; set contact psc}
-        nwell {set diffusion nsubdiff; set contact nsc}
-    }
+    lassign [tap_layers $type] diffusion contact
 
     set ox1 [expr {$x1 - $width}]
     set oy1 [expr {$y1 - $width}]
     set ox2 [expr {$x2 + $width}]
     set oy2 [expr {$y2 + $width}]
-    # contact rows on the grid, so an odd ring width keeps whole cuts
-    set inset [expr {[steps [expr {($width - $cut) / 2.0 - $::trevet::grid / 2.0}]] * $::trevet::grid}]
+    set inset [tap_inset $width]
 
     # four sides of diffusion, li and metal1, then a contact row on each
     foreach {ax ay bx by} [list \
@@ -66,4 +79,19 @@ proc trevet::guard_ring_draw {type x1 y1 x2 y2 {width ""}} {
             [expr {$ox2 + $well_over}] [expr {$oy2 + $well_over}]]
     }
     return [list $ox1 $oy1 $ox2 $oy2]
+}
+
+# A tap strip across a row, joined at both ends to the ring's sides, so that
+# the diffusion of a tall row stays within reach of a tap contact. Contacted
+# and covered with li along its whole length; it carries no metal1.
+proc trevet::tap_strip {type x1 y1 x2} {
+    variable tap
+    variable cut
+    lassign [tap_layers $type] diffusion contact
+    set y2 [expr {$y1 + $tap}]
+    set inset [tap_inset $tap]
+    rect $diffusion $x1 $y1 $x2 $y2
+    rect li $x1 $y1 $x2 $y2
+    rect $contact [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
+        [expr {$x2 - $inset}] [expr {$y1 + $inset + $cut}]
 }

@@ -20,12 +20,15 @@ def tool(name):
     return path
 
 
-def magic_build(folder, cells):
+def magic_build(folder, cells, only=None):
     """Builds the cells of a list written here; returns the result and the files written."""
     assert MAGICRC.is_file(), f"missing {MAGICRC}"
     listing = folder / "cells.tcl"
     listing.write_text("set trevet_cells {\n" + "".join(f"    {{{n}}} {g} {{{p}}}\n" for n, g, p in cells) + "}\n")
     environment = dict(os.environ, TREVET_OUT=str(folder / "out"), TREVET_CELLS_FILE=str(listing))
+    environment.pop("TREVET_CELLS", None)
+    if only is not None:
+        environment["TREVET_CELLS"] = only
     result = subprocess.run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(MAGICRC),
                              str(ROOT / "layout" / "build.tcl")],
                             cwd=folder, env=environment, capture_output=True, text=True,
@@ -75,6 +78,22 @@ def test_build_of_any_cell_name(tmp_path):
     log = tmp_path / "layout.log"
     log.write_text(result.stdout + result.stderr)
     assert check_log(log).returncode == 0
+
+
+def test_build_of_a_subset(tmp_path):
+    cells = [("first_mirror", "cascode_mirror", GOOD), ("second_mirror", "cascode_mirror", GOOD)]
+    result = magic_build(tmp_path, cells, only="second_mirror")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert written(tmp_path) == ["out/gds/second_mirror.gds", "out/mag/second_mirror.mag"]
+
+
+def test_build_of_an_unknown_subset_fails(tmp_path):
+    # a misspelt name would otherwise build nothing and report success
+    cells = [("first_mirror", "cascode_mirror", GOOD)]
+    result = magic_build(tmp_path, cells, only="first_mirror frist_mirror")
+    assert result.returncode != 0
+    assert "trevet: no cell 'frist_mirror' in the cell list" in result.stderr
+    assert written(tmp_path) == []
 
 
 # the netlist script
