@@ -8,7 +8,7 @@ What is built so far:
 |---|---|---|
 | Cascode current mirror generator, six cells | `layout/cascode_mirror.tcl`, `layout/cells.tcl` | DRC and LVS in sign-off |
 | Argument checks and drawing helpers shared by every generator | `layout/arguments.tcl`, `layout/draw.tcl` | |
-| Guard ring procedure (p+ substrate, n+ in n-well) | `layout/guard_ring.tcl` | used by the mirrors |
+| Guard ring and tap strip procedures (p+ substrate, n+ in n-well) | `layout/guard_ring.tcl` | used by the mirrors |
 | Generator sweep, 16 mirror sizes that no cell uses | `layout/sweep.tcl` | DRC and LVS in sign-off |
 | Electro-thermal bolometer model | `model/bolometer.sp` | pytest against closed forms |
 | Mirror benches | `bench/cascode_mirror.sp`, `bench/cascode_mirror_mc.sp` | both mirror rows met, see `doc/cascode_mirror.md` |

@@ -16,7 +16,7 @@ Every port is labelled on metal in the top cell: IN, OUT, G and CG on metal2 bus
 
 ## Generator
 
-`layout/cascode_mirror.tcl` holds `trevet::cascode_mirror_defaults`, `_check`, `_plan`, `_draw` and `_netlist`, in the style of the PDK's own device generators. The check, the plan and the netlist run in plain tclsh, and the netlist never reads the layout. `layout/trevet.tcl` loads the library: the device table and drawing rules, the argument checks that every generator shares (`layout/arguments.tcl`), the drawing helpers (`layout/draw.tcl`) and the guard ring (`layout/guard_ring.tcl`).
+`layout/cascode_mirror.tcl` holds `trevet::cascode_mirror_defaults`, `_check`, `_plan`, `_draw` and `_netlist`, in the style of the PDK's own device generators. The check, the plan and the netlist run in plain tclsh, and the netlist never reads the layout. `layout/trevet.tcl` loads the library: the device table and drawing rules, the argument checks that every generator shares (`layout/arguments.tcl`), the drawing helpers (`layout/draw.tcl`) and the guard ring and tap strip (`layout/guard_ring.tcl`), which share one contact inset with the latch-up check.
 
 | Argument | Meaning | Default | Accepted |
 |---|---|---|---|
