@@ -17,7 +17,10 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 MAG := $(CELLS:%=$(BUILD)/mag/%.mag)
 SPICE := $(CELLS:%=$(BUILD)/spice/%.spice)
 
-.PHONY: all layout netlists test unit signoff clean
+# every cell but the ring cells, whose probe device is no matched structure
+RING_CHECKED := $(filter-out $(BUILD)/gds/trevet_ring_%,$(GDS))
+
+.PHONY: all layout netlists test unit check-rings signoff clean
 
 all: layout netlists
 
@@ -36,10 +39,13 @@ $(BUILD)/gds/.stamp: $(LAYOUT_SOURCES)
 $(BUILD)/spice/%.spice: $(LAYOUT_SOURCES)
 	tclsh layout/netlist.tcl $(BUILD)/spice $*
 
-test: all unit signoff
+test: all unit check-rings signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+check-rings: layout
+	$(PYTHON) checks/guard_rings.py $(RING_CHECKED)
 
 signoff: all
 	@echo "== open items (signoff/pending)"

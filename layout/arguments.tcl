@@ -84,6 +84,34 @@ proc trevet::length {what value minimum maximum {owner ""}} {
     return [expr {[steps $number] * $grid}]
 }
 
+# A unit width made of two fingers of w/2, as every generator draws it: each
+# finger at least the device's minimum and on the grid. Returns w on the grid.
+proc trevet::unit_width {what value device} {
+    variable grid
+    set info [device $device]
+    set finger [expr {[number $what $value] / 2.0}]
+    if {$finger < [dict get $info wmin] - 1e-9} {
+        error "trevet: $what $value gives fingers of [fmt $finger] um, under the $device minimum of [dict get $info wmin] um"
+    }
+    if {![on_grid $finger]} {
+        error "trevet: $what $value gives fingers of [fmt $finger] um, off the [fmt $grid] um grid"
+    }
+    return [expr {2 * [steps $finger] * $grid}]
+}
+
+# The limits on a whole drawing, from its plan: the width of the row with
+# dummies and ring, and the farthest diffusion from a tap contact
+proc trevet::drawing_limits {what plan} {
+    variable row_max
+    variable tap_reach
+    if {[dict get $plan width] > $row_max + 1e-9} {
+        error "trevet: $what is [fmt [dict get $plan width]] um wide with its dummies and ring, over the [fmt $row_max] um limit of a row"
+    }
+    if {[dict get $plan reach] > $tap_reach + 1e-9} {
+        error "trevet: $what has diffusion [fmt [dict get $plan reach]] um from the nearest tap contact, over the [fmt $tap_reach] um latch-up limit"
+    }
+}
+
 # a whole number within its bounds
 proc trevet::count {what value minimum maximum} {
     if {![regexp {^\+?[0-9]+$} $value]} {

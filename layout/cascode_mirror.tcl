@@ -12,27 +12,15 @@ proc trevet::cascode_mirror_defaults {} {
 }
 
 proc trevet::cascode_mirror_check {parameters} {
-    variable grid
     variable tap
     variable tap_max
-    variable tap_reach
     variable length_max
-    variable row_max
     set p [parameters "cascode mirror" [cascode_mirror_defaults] $parameters]
     set device [dict get $p device]
     set info [device $device]
 
-    # a unit is two fingers of w/2
     foreach {wkey lkey} {w l wc lc} {
-        set value [dict get $p $wkey]
-        set finger [expr {[number "cascode mirror $wkey" $value] / 2.0}]
-        if {$finger < [dict get $info wmin] - 1e-9} {
-            error "trevet: cascode mirror $wkey $value gives fingers of [fmt $finger] um, under the $device minimum of [dict get $info wmin] um"
-        }
-        if {![on_grid $finger]} {
-            error "trevet: cascode mirror $wkey $value gives fingers of [fmt $finger] um, off the [fmt $grid] um grid"
-        }
-        dict set p $wkey [expr {2 * [steps $finger] * $grid}]
+        dict set p $wkey [unit_width "cascode mirror $wkey" [dict get $p $wkey] $device]
         dict set p $lkey [length "cascode mirror $lkey" [dict get $p $lkey] \
             [dict get $info lmin] $length_max $device]
     }
@@ -49,13 +37,7 @@ proc trevet::cascode_mirror_check {parameters} {
     }
 
     # the whole drawing, dummies and ring included
-    set plan [cascode_mirror_plan $p]
-    if {[dict get $plan width] > $row_max + 1e-9} {
-        error "trevet: cascode mirror is [fmt [dict get $plan width]] um wide with its dummies and ring, over the [fmt $row_max] um limit of a row"
-    }
-    if {[dict get $plan reach] > $tap_reach + 1e-9} {
-        error "trevet: cascode mirror has diffusion [fmt [dict get $plan reach]] um from the nearest tap contact, over the [fmt $tap_reach] um latch-up limit"
-    }
+    drawing_limits "cascode mirror" [cascode_mirror_plan $p]
     return $p
 }
 

@@ -19,3 +19,12 @@ lappend trevet_cells {*}{
     trevet_sweep_mirror_15 cascode_mirror {device pfet_01v8 w 1 l 0.15 wc 52.12 lc 0.15 nin 10 ratio 1 pattern id dummies 1 ring 2.5}
     trevet_sweep_mirror_16 cascode_mirror {device nfet_01v8 w 2 l 0.15 wc 2 lc 3.005 nin 2 ratio 1 pattern cc dummies 1}
 }
+lappend trevet_cells {*}{
+    trevet_sweep_pair_01 pair {device nfet_01v8 w 0.84 l 0.15 units 2 pattern abba dummies 3}
+    trevet_sweep_pair_02 pair {device nfet_01v8_lvt w 1.01 l 0.155 units 2 pattern cross dummies 2 ring 0.415}
+    trevet_sweep_pair_03 pair {device nfet_01v8 w 49.88 l 0.5 units 2 pattern abba}
+    trevet_sweep_pair_04 pair {device nfet_01v8_lvt w 49.82 l 1.005 units 6 pattern cross guard double ring 0.455}
+    trevet_sweep_pair_05 pair {device nfet_01v8 w 2.01 l 0.35 units 10 pattern cross dummies 8 ring 2.5}
+    trevet_sweep_pair_06 pair {device nfet_01v8_lvt w 3 l 11.415 units 8 pattern abba}
+    trevet_sweep_pair_07 pair {device nfet_01v8 w 1 l 0.15 units 2 pattern cross guard double ring 0.66}
+}

@@ -33,12 +33,13 @@ namespace eval trevet {
     variable tap_max    2.5   ;# widest ring; metal1 over 3 um brings met1.3a
     variable clear      0.45  ;# ring inner edge to the drawing
     variable well_over  0.18  ;# n-well past n+ tap
+    variable psd_well   0.13  ;# p+ tap to n-well
     variable tap_reach  14.9  ;# diffusion to the nearest tap contact (LU.2, LU.3)
     variable length_max 100.0 ;# longest gate
     variable row_max    400.0 ;# widest cell, ring included
 }
 
 set trevet::here [file dirname [file normalize [info script]]]
-foreach part {arguments draw guard_ring cascode_mirror} {
+foreach part {arguments draw guard_ring cascode_mirror pair} {
     source [file join $trevet::here $part.tcl]
 }

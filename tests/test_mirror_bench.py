@@ -1,6 +1,5 @@
 """Cascode mirror benches: their figures on stand-in cells and on the column netlists at tt."""
 
-import os
 import re
 import shutil
 import subprocess
@@ -8,6 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+
+from spice_run import VALUE, bench_deck, clean, figures, model_library, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 RATIO_DECK = ROOT / "bench" / "cascode_mirror.sp"
@@ -18,40 +19,7 @@ VCM = 0.7
 WINDOW = (0.5, 0.9)
 SEED = 11
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n"
-VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$", re.I | re.M)
-ERROR = re.compile(r"^\s*(error|fatal)\b|^warning from checkvalid|simulation\(s\) aborted|timestep too small|"
-                   r"interrupted due to error", re.I | re.M)
-
-
 # ngspice harness
-
-def model_library():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    assert library.is_file(), f"no sky130 model library at {library}"
-    return library
-
-
-def bench_deck(source, cells, models):
-    """The bench with its own model and cell lines replaced: the kit's library from PDK_ROOT, or none."""
-    lines = source.read_text().splitlines()
-    kept, libraries, includes = [], 0, 0
-    for line in lines[1:]:
-        words = line.split()
-        keyword = words[0].lower() if words else ""
-        if keyword == ".lib":
-            libraries += 1
-            if models:
-                kept.append(f".lib {model_library()} {words[-1]}")
-        elif keyword == ".include":
-            includes += 1
-        else:
-            kept.append(line)
-    assert (libraries, includes) == (1, 2), f"{source.name} no longer loads one model library and two cells"
-    return "\n".join([lines[0], *(f'.include "{path}"' for path in cells), *kept]) + "\n"
-
 
 def bench_parameters(source):
     found = {}
@@ -61,23 +29,10 @@ def bench_parameters(source):
     return found
 
 
-def ngspice(folder, name, text):
-    executable = shutil.which("ngspice")
-    assert executable is not None, "ngspice is not on PATH"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run([executable, "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    return result.returncode, result.stdout + result.stderr
 
 
-def figures(log, name):
-    return [float(number) for key, number in VALUE.findall(log) if key.lower() == name]
 
 
-def clean(status, log):
-    return status == 0 and not ERROR.search(log)
 
 
 def measure(folder, name, text, figure):
@@ -154,14 +109,14 @@ def standin_file(folder, nmos, pmos):
 def test_ratio_error_takes_the_worst_end(tmp_path, nmos_ends, pmos_ends):
     cells = standin_file(tmp_path, standin(CELLS[0], through_ends(*nmos_ends)),
                          standin(CELLS[1], through_ends(*pmos_ends)))
-    values = measure(tmp_path, "ratio", bench_deck(RATIO_DECK, [cells], models=False), "ratio_error_pct")
+    values = measure(tmp_path, "ratio", bench_deck(RATIO_DECK, [cells], 2), "ratio_error_pct")
     expected = [max(map(abs, nmos_ends)), max(map(abs, pmos_ends))]
     assert values == pytest.approx(expected, abs=2e-5)
 
 
 def test_ratio_error_of_exact_mirrors_is_zero(tmp_path):
     cells = standin_file(tmp_path, standin(CELLS[0], (0, 0, 0)), standin(CELLS[1], (0, 0, 0)))
-    values = measure(tmp_path, "ratio", bench_deck(RATIO_DECK, [cells], models=False), "ratio_error_pct")
+    values = measure(tmp_path, "ratio", bench_deck(RATIO_DECK, [cells], 2), "ratio_error_pct")
     assert values == pytest.approx([0, 0], abs=1e-6)
 
 
@@ -171,7 +126,7 @@ def test_ratio_error_of_exact_mirrors_is_zero(tmp_path):
 def test_mismatch_ratio_keeps_its_sign(tmp_path, nmos_error, pmos_error):
     cells = standin_file(tmp_path, standin(CELLS[0], (nmos_error / 100, 0.02, 0)),
                          standin(CELLS[1], (pmos_error / 100, -0.02, 0)))
-    values = measure(tmp_path, "mc", bench_deck(MC_DECK, [cells], models=False), MC_FIGURES)
+    values = measure(tmp_path, "mc", bench_deck(MC_DECK, [cells], 2), MC_FIGURES)
     assert values == pytest.approx([nmos_error, pmos_error], abs=2e-5)
 
 
@@ -190,12 +145,12 @@ BROKEN = {
 @pytest.mark.parametrize("case", sorted(BROKEN))
 def test_broken_input_fails(tmp_path, deck, figure, case):
     cells = standin_file(tmp_path, *BROKEN[case])
-    refuse(tmp_path, "broken", bench_deck(deck, [cells], models=False), figure)
+    refuse(tmp_path, "broken", bench_deck(deck, [cells], 2), figure)
 
 
 def test_ratio_error_needs_the_whole_sweep(tmp_path):
     cells = standin_file(tmp_path, standin(CELLS[0], (0, 0, 0), ceiling=0.8), standin(CELLS[1], (0, 0, 0)))
-    refuse(tmp_path, "ratio", bench_deck(RATIO_DECK, [cells], models=False), "ratio_error_pct")
+    refuse(tmp_path, "ratio", bench_deck(RATIO_DECK, [cells], 2), "ratio_error_pct")
 
 
 def test_decks_share_their_bias():
@@ -262,12 +217,12 @@ def column_runs(tmp_path_factory):
     assert done.returncode == 0, done.stdout + done.stderr
     netlists = {cell: folder / "spice" / f"{cell}.spice" for cell in CELLS}
 
-    seeded = bench_deck(MC_DECK, netlists.values(), models=True).replace(
+    seeded = bench_deck(MC_DECK, netlists.values(), 2, section="own").replace(
         "\n.param", f"\n.option seed={SEED}\n.param", 1)
     ends = [(f"{polarity}{index}", cell, out) for polarity, cell in zip("np", CELLS)
             for index, out in enumerate(WINDOW)]
     jobs = {
-        "ratio": (bench_deck(RATIO_DECK, netlists.values(), models=True), "ratio_error_pct"),
+        "ratio": (bench_deck(RATIO_DECK, netlists.values(), 2, section="own"), "ratio_error_pct"),
         "ends": (device_ratio_deck(netlists, ends), None),
         "mc": (seeded, MC_FIGURES),
         "mc_devices": (device_ratio_deck(netlists, [("n", CELLS[0], VCM), ("p", CELLS[1], VCM)], SEED), None),

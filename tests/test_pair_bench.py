@@ -1,0 +1,162 @@
+"""Pair offset bench: its figure on behavioural and kit-device stand-ins of the column pair."""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from spice_run import bench_deck, clean, figures, model_library, ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "bench" / "pair_mc.sp"
+FIGURE = "offset_mv"
+CELL = "trevet_pair_col"
+PORTS = "DA DB GA GB S VSS VDD"
+MODEL = "sky130_fd_pr__nfet_01v8_lvt"
+# column size: unit width, length and units a side
+SIZE = (8, 2, 4)
+SEED = 11
+
+# ngspice harness
+
+def offset(folder, cell, section=None, seed=None):
+    status, log = ngspice(folder, "pair", bench_deck(DECK, [cell], 1, section, seed))
+    assert clean(status, log), f"ngspice failed ({status}):\n{log}"
+    values = figures(log, FIGURE)
+    assert len(values) == 1, f"expected {FIGURE} once:\n{log}"
+    return values[0]
+
+
+def refuse(folder, cell):
+    status, log = ngspice(folder, "broken", bench_deck(DECK, [cell], 1))
+    assert not clean(status, log), f"the run passed:\n{log}"
+    assert figures(log, FIGURE) == [], f"a failed run printed {FIGURE}:\n{log}"
+
+
+# stand-in cells
+
+# A planted source sits between the port and the gates of its side, so that
+# side's devices see the port voltage plus the planted value.
+PLANTS = {"GA": "gate_a", "GB": "gate_b"}
+
+
+def device_pair(w, l, units, plant=None):
+    """The generator's netlist form: units of two fingers of w/2 a side, a dummy finger at each row end."""
+    gates = {"GA": "GA", "GB": "GB"}
+    if plant:
+        gates[plant[0]] = PLANTS[plant[0]]
+    lines = ["* trevet common-centroid pair nfet_01v8_lvt, written by trevet::pair_netlist",
+             f".subckt {CELL} {PORTS}"]
+    for unit in range(1, units + 1):
+        for side in "AB":
+            for finger in "ab":
+                lines.append(f"X{side}{unit}{finger} D{side} {gates['G' + side]} S VSS {MODEL} L={l:g} W={w / 2:g}")
+    for dummy in range(1, 5):
+        lines.append(f"XD{dummy} S VSS S VSS {MODEL} L={l:g} W={w / 2:g}")
+    if plant:
+        lines.append(f"Vplant {PLANTS[plant[0]]} {plant[0]} {plant[1]}")
+    lines.append(f".ends {CELL}")
+    return "\n".join(lines) + "\n"
+
+
+def law(gate):
+    """A smooth weak-to-strong inversion law, 1.5 uA at 0.51 V of gate drive, written so exp cannot overflow."""
+    drive = f"(V({gate},S)-0.45)/0.07"
+    return f"1u*(max({drive},0) + ln(1+exp(-abs({drive}))))^2"
+
+
+def behavioural_pair(plant=None, side_b=True, source="S", ports=PORTS, name=CELL):
+    gates = {"GA": "GA", "GB": "GB"}
+    lines = [f".subckt {name} {ports}"]
+    if plant:
+        gates[plant[0]] = PLANTS[plant[0]]
+        lines.append(f"Vplant {PLANTS[plant[0]]} {plant[0]} {plant[1]}")
+    lines.append(f"Ba DA {source} I = {law(gates['GA'])}")
+    if side_b:
+        lines.append(f"Bb DB {source} I = {law(gates['GB'])}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def cell_file(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "standin.spice"
+    path.write_text(text)
+    return path
+
+
+# The offset is V(GA) - V(GB) at equal drain currents, so +1 mV planted in
+# series with GA reads -1 mV and +1 mV in series with GB reads +1 mV.
+
+def test_matched_behavioural_pair_reads_zero(tmp_path):
+    assert offset(tmp_path, cell_file(tmp_path, behavioural_pair())) == pytest.approx(0, abs=1e-4)
+
+
+@pytest.mark.parametrize("port, planted, expected", [
+    ("GA", "1m", -1.0), ("GB", "1m", 1.0), ("GA", "-2.5m", 2.5), ("GB", "-2.5m", -2.5),
+])
+def test_behavioural_plant_reads_with_its_sign(tmp_path, port, planted, expected):
+    value = offset(tmp_path, cell_file(tmp_path, behavioural_pair((port, planted))))
+    assert value == pytest.approx(expected, rel=0.01)
+
+
+# kit devices at the column size
+
+def test_matched_device_pair_reads_zero(tmp_path):
+    value = offset(tmp_path, cell_file(tmp_path, device_pair(*SIZE)), section="tt")
+    assert value == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("port, expected", [("GA", -1.0), ("GB", 1.0)])
+def test_device_plant_reads_with_its_sign(tmp_path, port, expected):
+    value = offset(tmp_path, cell_file(tmp_path, device_pair(*SIZE, plant=(port, "1m"))), section="tt")
+    assert value == pytest.approx(expected, rel=0.01)
+
+
+def balance_by_sweep_deck(cell, seed):
+    """The same sample with the loop cut: a sweep of V(GA) - V(GB) and the drain current difference."""
+    bias = {}
+    for line in DECK.read_text().splitlines():
+        if line.lower().startswith(".param"):
+            bias.update(re.findall(r"(\w+)=(\S+)", line))
+    lines = ["pair balance by sweep", f'.lib "{model_library()}" tt_mm', f'.include "{cell}"',
+             f".option seed={seed}",
+             f".param vdd=1.8 vcm={bias['vcm']} itail={bias['itail']} vload={bias['vload']}",
+             "Vdd vdd 0 {vdd}", "Vdrain dd 0 {vdd - vload}", "Vla dd da 0", "Vlb dd db 0",
+             "Itail s 0 {itail}", "Vid vid 0 0", "Bga ga 0 V = {vcm} + V(vid)/2", "Bgb gb 0 V = {vcm} - V(vid)/2",
+             f"X1 da db ga gb s 0 vdd {CELL}",
+             ".control", "dc Vid -20m 20m 0.1m", "let difference = i(vla) - i(vlb)",
+             "meas dc crossing when difference=0", "let crossing_mv = 1000 * crossing",
+             'echo "crossing_mv = $&crossing_mv"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_device_sample_matches_swept_balance(tmp_path):
+    cell = cell_file(tmp_path, device_pair(*SIZE))
+    value = offset(tmp_path / "bench", cell, section="tt_mm", seed=SEED)
+    status, log = ngspice(tmp_path / "sweep", "sweep", balance_by_sweep_deck(cell, SEED))
+    assert clean(status, log), f"ngspice failed ({status}):\n{log}"
+    swept = figures(log, "crossing_mv")
+    assert len(swept) == 1, f"the sweep found no balance:\n{log}"
+    assert abs(swept[0]) > 0.05, f"seed {SEED} gives the pair no visible offset"
+    assert value == pytest.approx(swept[0], rel=0.01)
+
+
+# broken cells: each run must fail and print no figure
+
+BROKEN = {
+    "cell_missing": "* no pair here\n",
+    "cell_renamed": behavioural_pair(name="trevet_pair_other"),
+    "port_missing": behavioural_pair(ports=PORTS.replace(" VDD", "")),
+    "side_b_open": behavioural_pair(side_b=False),
+    "sources_on_vss": behavioural_pair(source="VSS"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BROKEN))
+def test_broken_cell_fails(tmp_path, case):
+    refuse(tmp_path, cell_file(tmp_path, BROKEN[case]))
+
+
+def test_missing_cell_file_fails(tmp_path):
+    refuse(tmp_path, tmp_path / "absent.spice")

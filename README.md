@@ -8,10 +8,13 @@ What is built so far:
 |---|---|---|
 | Cascode current mirror generator, six cells | `layout/cascode_mirror.tcl`, `layout/cells.tcl` | DRC and LVS in sign-off |
 | Argument checks and drawing helpers shared by every generator | `layout/arguments.tcl`, `layout/draw.tcl` | |
-| Guard ring and tap strip procedures (p+ substrate, n+ in n-well) | `layout/guard_ring.tcl` | used by the mirrors |
-| Generator sweep, 16 mirror sizes that no cell uses | `layout/sweep.tcl` | DRC and LVS in sign-off |
+| Common-centroid nfet pair generator, four cells | `layout/pair.tcl`, `layout/cells.tcl` | DRC and LVS in sign-off, offset row met, see `doc/pair.md` |
+| Guard rings (p+ substrate, n+ in n-well, double), tap strip, six ring cells | `layout/guard_ring.tcl` | DRC and LVS in sign-off, see `doc/guard_rings.md` |
+| Guard-ring check on the built GDS | `checks/guard_rings.py` | `make check-rings`, in `make test` |
+| Generator sweep, 16 mirror and 7 pair sizes that no cell uses | `layout/sweep.tcl` | DRC and LVS in sign-off |
 | Electro-thermal bolometer model | `model/bolometer.sp` | pytest against closed forms |
 | Mirror benches | `bench/cascode_mirror.sp`, `bench/cascode_mirror_mc.sp` | both mirror rows met, see `doc/cascode_mirror.md` |
+| Pair offset bench | `bench/pair_mc.sp` | pair_offset row met |
 | Design review table | `doc/design_review.rst` | |
 
 Everything else in the plan is still open and listed in `signoff/pending`.
@@ -20,7 +23,7 @@ Everything else in the plan is still open and listed in `signoff/pending`.
 
 ```
 make        # every layout and netlist into build/
-make test   # unit tests, then sign-off of every configuration
+make test   # unit tests, the guard-ring check, then sign-off of every configuration
 ```
 
 CI runs `.ci/run`, which installs what is missing and then runs `make test`.
@@ -33,7 +36,8 @@ CI runs `.ci/run`, which installs what is missing and then runs `make test`.
 |---|---|
 | Magic 8.3 with the sky130A tech files | drawing the cells, GDS |
 | ngspice 45 | benches and model tests |
-| Netgen, KLayout | through `signoff` |
+| Netgen | through `signoff` |
+| KLayout 0.30 and its Python module | through `signoff`, and the guard-ring check |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification's rows over corners and mismatch, planted faults |
 | tclsh 8.6, GNU make, Python 3 with pytest | build and tests |
 
@@ -52,6 +56,7 @@ The specification's limits are the locked files `signoff/primitives.limits.toml`
 | `layout/` | Magic Tcl: one file a primitive, the shared checks, drawing helpers and guard ring, the list of cells and the sweep, the build, its log check and the netlist script |
 | `model/` | bolometer subcircuits for ngspice |
 | `bench/` | ngspice decks for sign-off |
+| `checks/` | our own layout checks on the built GDS |
 | `signoff/` | configurations, locked limits, `pending` |
 | `doc/` | design notes and the design review table |
 | `tests/` | pytest; `tests/cases/` inputs written here, `tests/fixtures/` files from elsewhere, `tests/faults/` planted faults |
