@@ -151,8 +151,8 @@ proc trevet::tap_strip {type x1 y1 x2} {
         [expr {$x2 - $inset}] [expr {$y1 + $inset + $cut}]
 }
 
-# Ring cells: a guard ring around an empty box of w x h, with one minimum
-# probe device in the box's lower left corner whose body the ring ties. The
+# Ring cells: a guard ring around a box of w x h that holds nothing but one
+# minimum probe device in its lower left corner, whose body the ring ties. The
 # probe gives LVS a device through which to see that the ring reaches the body
 # and its port.
 
