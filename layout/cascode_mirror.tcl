@@ -203,7 +203,6 @@ proc trevet::cascode_mirror_draw {parameters} {
     variable cut_end
     variable bar
     variable bus
-    variable via_pad
     variable clear
     variable sd
 
@@ -295,8 +294,7 @@ proc trevet::cascode_mirror_draw {parameters} {
                 # cascode drain up to IN or OUT
                 set bus_y [expr {$unit eq "A" ? $y_in + $bus / 2.0 : $y_out + $bus / 2.0}]
                 strap $rx $y1 $y2 [expr {$y1 - 0.06}] [expr {$bus_y + 0.16}]
-                crect m1 $rx $bus_y $via_pad [expr {$via_pad + 0.06}]
-                crect via1 $rx $bus_y $via_pad $via_pad
+                bus_via $rx $bus_y
             } else {
                 strap $rx $y1 $y2 $link_y1 [expr {$y2 + 0.06}]
             }
@@ -353,6 +351,6 @@ proc trevet::cascode_mirror_draw {parameters} {
     port_label OUT m2 $xb1 $y_out $xb2 [expr {$y_out + $bus}] 2
     port_label G m2 $xb1 [expr {$g_bus_y - $bus / 2.0}] $xb2 [expr {$g_bus_y + $bus / 2.0}] 3
     port_label CG m2 $xb1 [expr {$cg_bus_y - $bus / 2.0}] $xb2 [expr {$cg_bus_y + $bus / 2.0}] 4
-    port_label $rail m1 $rx1 -$ring_width $rx2 0 5
+    guard_ring_labels $ring $rx1 0 $rx2 $ring_width 4
     return $outer
 }

@@ -58,3 +58,10 @@ proc trevet::via_stack {cx cy} {
     crect via1 $cx $cy $via_pad $via_pad
     crect m2 $cx $cy $via_pad [expr {$via_pad + 0.06}]
 }
+
+# metal1 pad and via1 onto a metal2 bus centred at (cx, cy)
+proc trevet::bus_via {cx cy} {
+    variable via_pad
+    crect m1 $cx $cy $via_pad [expr {$via_pad + 0.06}]
+    crect via1 $cx $cy $via_pad $via_pad
+}

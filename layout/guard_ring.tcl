@@ -123,6 +123,23 @@ proc trevet::guard_ring_draw {type x1 y1 x2 y2 {width ""}} {
     }
 }
 
+# Port labels on the metal1 of the bottom side of a ring whose inner bottom
+# edge is y1, from x1 to x2: VSS on a p+ ring, VDD on an n+ ring, both on a
+# double ring. Numbered on from index; returns the last number used.
+proc trevet::guard_ring_labels {type x1 y1 x2 width index} {
+    set bottom [expr {$y1 - $width}]
+    if {$type eq "nwell"} {
+        port_label VDD m1 $x1 $bottom $x2 $y1 [incr index]
+        return $index
+    }
+    port_label VSS m1 $x1 $bottom $x2 $y1 [incr index]
+    if {$type eq "double"} {
+        set bottom [expr {$bottom - [lindex [double_ring_gap $width] 0] - $width}]
+        port_label VDD m1 $x1 $bottom $x2 [expr {$bottom + $width}] [incr index]
+    }
+    return $index
+}
+
 # Width of the drawing that a ring adds outside its inner edge on each side
 proc trevet::guard_ring_outside {type width} {
     variable well_over
@@ -231,17 +248,6 @@ proc trevet::ring_draw {parameters} {
             [expr {$cx + $cut / 2.0}] [expr {$y1 - $cut_end}] [incr index]
     }
 
-    # ports on the metal1 of each ring's bottom side
-    set w [dict get $p w]
-    set bottom [expr {-$width}]
-    if {$type eq "nwell"} {
-        port_label VDD m1 0 $bottom $w 0 [incr index]
-    } else {
-        port_label VSS m1 0 $bottom $w 0 [incr index]
-    }
-    if {$type eq "double"} {
-        set bottom [expr {$bottom - [lindex [double_ring_gap $width] 0] - $width}]
-        port_label VDD m1 0 $bottom $w [expr {$bottom + $width}] [incr index]
-    }
+    guard_ring_labels $type 0 0 [dict get $p w] $width $index
     return $outer
 }

@@ -73,11 +73,11 @@ proc trevet::pair_plan {p} {
     set l [dict get $p l]
     set wf [expr {[dict get $p w] / 2.0}]
     set rows [expr {[dict get $p pattern] eq "abba" ? 1 : 2}]
-    set units [expr {2 * [dict get $p units] / $rows}]
+    set row_units [expr {2 * [dict get $p units] / $rows}]
     set dummies [dict get $p dummies]
 
     set pitch [expr {$sd + $l}]
-    set fingers [expr {2 * $units + 2 * $dummies}]
+    set fingers [expr {2 * $row_units + 2 * $dummies}]
     set row_end [expr {$fingers * $pitch + $sd}]
 
     # joins between the rows' buses, right of the row, one metal1 line a net
@@ -120,7 +120,7 @@ proc trevet::pair_plan {p} {
                 [expr {$height + $strip_inset + $cut}] [expr {$y_top + $ring_edge}]])}]
     }
 
-    return [dict create rows $rows units $units pitch $pitch fingers $fingers row_end $row_end \
+    return [dict create rows $rows row_units $row_units pitch $pitch fingers $fingers row_end $row_end \
         joins $joins xb2 $xb2 wf $wf y_pad $y_pad y_ga $y_ga y_da $y_da y_sl $y_sl \
         y_main $y_main y_main2 $y_main2 y_su $y_su y_db $y_db y_gb $y_gb height $height \
         step $step y_top $y_top width $width reach $reach]
@@ -160,13 +160,6 @@ proc trevet::pair_netlist {name parameters} {
     return "[join $lines \n]\n"
 }
 
-# metal1 pad and via1 onto a metal2 bus centred at (cx, cy)
-proc trevet::bus_via {cx cy} {
-    variable via_pad
-    crect m1 $cx $cy $via_pad [expr {$via_pad + 0.06}]
-    crect via1 $cx $cy $via_pad $via_pad
-}
-
 proc trevet::pair_draw {parameters} {
     variable endcap
     variable cut
@@ -203,7 +196,7 @@ proc trevet::pair_draw {parameters} {
         # diffusion and a contact in every region
         rect ndiff 0 $ya $row_end $yb
         set first [expr {$dummies}]
-        set last [expr {$dummies + 2 * $units}]
+        set last [expr {$dummies + 2 * $row_units}]
         for {set region 0} {$region <= $fingers} {incr region} {
             set cx [expr {$region * $pitch + $sd / 2.0}]
             set y1 [expr {$ya + $cut_end}]
@@ -300,10 +293,6 @@ proc trevet::pair_draw {parameters} {
         set y [dict get $lower $name]
         port_label $port m2 0 [expr {$y - $bus / 2.0}] $xb2 [expr {$y + $bus / 2.0}] [incr index]
     }
-    port_label VSS m1 $x1 -$ring_width $x2 0 [incr index]
-    if {$guard eq "double"} {
-        set bottom [expr {-2 * $ring_width - [lindex [double_ring_gap $ring_width] 0]}]
-        port_label VDD m1 $x1 $bottom $x2 [expr {$bottom + $ring_width}] [incr index]
-    }
+    guard_ring_labels $guard $x1 0 $x2 $ring_width $index
     return $outer
 }

@@ -1,4 +1,4 @@
-"""Statistics, log reading and argument checks of the cascode mirror seed study."""
+"""Statistics, log reading and argument checks of the mismatch seed study, on the mirror and pair benches."""
 
 import math
 import os
@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-STUDY = ROOT / "doc" / "studies" / "cascode_mirror" / "mismatch_seeds.tcl"
+STUDY = ROOT / "doc" / "studies" / "mismatch_seeds.tcl"
 NETLISTER = ROOT / "layout" / "netlist.tcl"
 CELLS = ("trevet_mirror_n_col", "trevet_mirror_p_col")
 MODELS = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
@@ -24,9 +24,9 @@ def tclsh():
     return executable
 
 
-def tcl(script):
-    """Runs a script in tclsh with the study loaded; returns (ok, output)."""
-    text = (f"source {{{STUDY}}}\n"
+def tcl(script, bench="cascode_mirror_mc"):
+    """Runs a script in tclsh with the study loaded for a bench; returns (ok, output)."""
+    text = (f"source {{{STUDY}}}\nmismatch_seeds::use_bench {bench}\n"
             f"if {{[catch {{{script}}} message]}} {{puts stderr $message; exit 1}}\n")
     result = subprocess.run([tclsh()], input=text, capture_output=True, text=True, timeout=60)
     return result.returncode == 0, result.stdout + result.stderr
@@ -120,3 +120,37 @@ def test_two_seeds(tmp_path):
         assert re.search(rf"^{figure} sigma \d+\.\d{{4}} mean -?\d+\.\d{{4}} over 2 seeds$", result.stdout, re.M)
     samples = (tmp_path / "runs" / "samples.csv").read_text().splitlines()
     assert samples[0] == "seed,ratio_pct,ratio_p_pct" and len(samples) == 3
+
+
+# the pair bench
+
+def test_unknown_bench_fails(tmp_path):
+    result = study("-bench", "nokit_mc", "-out", tmp_path / "runs", 1, 2, tmp_path / "pair.spice")
+    assert result.returncode != 0
+    assert "unknown bench 'nokit_mc' (known: cascode_mirror_mc, pair_mc)" in result.stderr
+
+
+def test_pair_log_reads_its_figure():
+    ok, output = tcl("puts [mismatch_seeds::read_log {No. of Data Rows : 1\noffset_mv = -0.356215\n}]", "pair_mc")
+    assert ok and output.split() == ["offset_mv", "-0.356215"], output
+    ok, output = tcl(f"mismatch_seeds::read_log {{{GOOD_LOG}}}", "pair_mc")
+    assert not ok and "expected offset_mv once, found it 0 times" in output
+
+
+def test_pair_netlist_without_the_pair_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".subckt {CELLS[0]} IN OUT G CG VSS\n.ends\n")
+    result = study("-bench", "pair_mc", "-out", tmp_path / "runs", 1, 2, netlist)
+    assert result.returncode != 0 and "no subcircuit trevet_pair_col" in result.stderr
+
+
+def test_two_pair_seeds(tmp_path):
+    netlists = tmp_path / "spice"
+    result = subprocess.run([tclsh(), str(NETLISTER), str(netlists), "trevet_pair_col"], cwd=ROOT,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    result = study("-bench", "pair_mc", "-out", tmp_path / "runs", 1, 2, netlists / "trevet_pair_col.spice")
+    assert result.returncode == 0, result.stderr
+    assert re.search(r"^offset_mv sigma \d+\.\d{4} mean -?\d+\.\d{4} over 2 seeds$", result.stdout, re.M)
+    samples = (tmp_path / "runs" / "samples.csv").read_text().splitlines()
+    assert samples[0] == "seed,offset_mv" and len(samples) == 3

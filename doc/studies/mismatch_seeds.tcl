@@ -1,15 +1,33 @@
-# cascode mirror Monte Carlo sigma over many seeds
+# Monte Carlo sigma of a mismatch bench over many seeds
 
 namespace eval mismatch_seeds {
-    variable root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
-    variable bench [file join $root bench cascode_mirror_mc.sp]
-    variable cells {trevet_mirror_n_col trevet_mirror_p_col}
-    variable figures {ratio_pct ratio_p_pct}
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+
+    # the benches this study runs: the cells each needs and the figures it prints
+    variable benches {
+        cascode_mirror_mc {cells {trevet_mirror_n_col trevet_mirror_p_col} figures {ratio_pct ratio_p_pct}}
+        pair_mc           {cells {trevet_pair_col} figures {offset_mv}}
+    }
     variable block 30
     variable spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
     variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
     variable error_line {(?i)^\s*(?:error|fatal)\M|^warning from checkvalid|simulation\(s\) aborted|timestep too small|interrupted due to error}
 }
+
+proc mismatch_seeds::use_bench {name} {
+    variable root
+    variable benches
+    variable bench
+    variable cells
+    variable figures
+    if {![dict exists $benches $name]} {
+        error "unknown bench '$name' (known: [join [dict keys $benches] {, }])"
+    }
+    set bench [file join $root bench $name.sp]
+    set cells [dict get $benches $name cells]
+    set figures [dict get $benches $name figures]
+}
+mismatch_seeds::use_bench cascode_mirror_mc
 
 # statistics
 
@@ -277,12 +295,13 @@ proc mismatch_seeds::write_samples {path results} {
 
 proc mismatch_seeds::main {arguments} {
     variable root
-    set usage "usage: tclsh doc/studies/cascode_mirror/mismatch_seeds.tcl \[-workers N\] \[-out DIR\] FIRST LAST NETLIST..."
+    set usage "usage: tclsh doc/studies/mismatch_seeds.tcl \[-bench NAME\] \[-workers N\] \[-out DIR\] FIRST LAST NETLIST..."
     set workers 4
     set out [file join $root build studies mismatch_seeds]
     while {[string match -* [lindex $arguments 0]]} {
         set arguments [lassign $arguments option value]
         switch -- $option {
+            -bench {use_bench $value}
             -workers {set workers $value}
             -out {set out [file normalize $value]}
             default {error "unknown option $option\n$usage"}

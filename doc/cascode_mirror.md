@@ -92,7 +92,7 @@ These figures come from `signoff run signoff/primitives.toml` on the extracted l
 | n_col (row mirror_mismatch) | 0.328 | 0.5 |
 | p_col (row mirror_mismatch_p) | 0.373 | 0.5 |
 
-A sigma from 30 samples carries about 13 % of standard error, so the bench was also run over seeds 1 to 300 on the extracted cells with `doc/studies/cascode_mirror/mismatch_seeds.tcl`, after `signoff extract signoff/primitives.toml trevet_mirror_n_col trevet_mirror_p_col`. Its seeds 1 to 30 repeat signoff's figures to every digit.
+A sigma from 30 samples carries about 13 % of standard error, so the bench was also run over seeds 1 to 300 on the extracted cells with `doc/studies/mismatch_seeds.tcl`, after `signoff extract signoff/primitives.toml trevet_mirror_n_col trevet_mirror_p_col`. Its seeds 1 to 30 repeat signoff's figures to every digit.
 
 | Cells, extracted | n_col sigma (%) | p_col sigma (%) | p_col, blocks of 30 seeds (%) |
 |---|---|---|---|

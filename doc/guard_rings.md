@@ -54,7 +54,7 @@ Each transistor primitive of the library is one matched structure with its dummi
 | `guard rings: FILE: cannot read as GDS` | a missing, garbled or truncated file, which fails the run |
 | `guard rings: no matched structure found` | nothing to check in any file, which fails the run |
 
-The check passes on all of the library's cells. The worst side of every mirror is its top, at 2.18 um, and of every pair its bottom, at 2.60 um (the GA bar, the DA and S buses and the dummies' pads lie between the row and the ring).
+`make check-rings` passes on all of the library's cells. The worst side of every mirror is its top, at 2.18 um, and of every pair its bottom, at 2.60 um (the GA bar, the DA and S buses and the dummies' pads lie between the row and the ring).
 
 Two limits are known. The check asks for the ring that the device type needs, and does not ask for the double ring where a structure should have one. It also treats every cell with gates as matched, which holds for the library; the column, whose control logic needs no ring, will need a marker layer set by the generators before the check can run on it.
 

@@ -38,7 +38,7 @@ A unit is two fingers of w/2 sharing one drain, as in the mirror, so each side i
 
 Every source region is S, so the row never breaks. The dummies at each row end have their gates on VSS and both their regions on S, so they carry no current and add no leakage path from the tail to the rail.
 
-The gates of side A run down to the GA poly bar and those of side B up to the GB bar. Between the row and the GA bar lie the DA and S metal2 buses, and between the row and the GB bar the S and DB buses, so each side's gates cross its own drain bus and the source bus and nothing else. In the extracted column pair the gate-to-drain capacitance is 8.95 fF on side A and 8.94 fF on side B, and the gate-to-VSS capacitance 10.6 and 11.9 fF. Both bars are contacted under the interior source regions, whose straps only go up and down to the S buses. The dummies' gates reach a shared poly pad under each row end and go on to the ring or the tap strip in li. In a cross the two rows are the same drawing stacked over a tap strip, which also ties the second row's dummies, and five metal1 lines right of the rows join their GA, DA, S, DB and GB buses.
+The gates of side A run down to the GA poly bar and those of side B up to the GB bar. Between the row and the GA bar lie the DA and S metal2 buses, and between the row and the GB bar the S and DB buses, so each side's gates cross its own drain bus and the source bus and nothing else. In the column pair as extracted by `signoff extract signoff/primitives.toml trevet_pair_col`, the gate-to-drain capacitance is 8.95 fF on side A and 8.94 fF on side B, and the gate-to-VSS capacitance 10.6 and 11.9 fF. Both bars are contacted under the interior source regions, whose straps only go up and down to the S buses. The dummies' gates reach a shared poly pad under each row end and go on to the ring or the tap strip in li. In a cross the two rows are the same drawing stacked over a tap strip, which also ties the second row's dummies, and five metal1 lines right of the rows join their GA, DA, S, DB and GB buses.
 
 The check refuses, with a message that starts with `trevet:` and names the value, a pfet, an odd or single unit count, a value off the grid or outside the table, a drawing wider than 400 um with dummies, joins and rings, and any diffusion more than 14.9 um from a tap contact. A row's diffusion starts 2.6 um above the ring's inner edge and ends 2.02 um below the next one, so the reach is 2.43 um + w/4 with the default ring, and w can be at most 49.88 um.
 
@@ -79,7 +79,7 @@ At ss -40 C the source node leaves room for a simple tail device but not for a c
 
 `signoff run signoff/primitives.toml`, row pair_offset, on the extracted cell at tt_nom over its 30 fixed seeds: 0.762 mV against the limit of 2.0 mV.
 
-A sigma from 30 samples carries about 13 % of standard error, so `doc/studies/pair/offset_seeds.py` ran the same bench over seeds 1 to 200, with at most three ngspice runs at once.
+A sigma from 30 samples carries about 13 % of standard error, so `doc/studies/mismatch_seeds.tcl -bench pair_mc` ran the same bench over seeds 1 to 200.
 
 | Netlist | Seeds 1 to 30 (mV) | Seeds 1 to 200 (mV) | Mean (mV) | Blocks of 30 seeds (mV) |
 |---|---|---|---|---|
