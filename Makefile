@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 BUILD := build
 PYTHON ?= python3
 
-LAYOUT_SOURCES := $(wildcard layout/*.tcl)
+LAYOUT_SOURCES := $(wildcard layout/*.tcl) sizing/column.params
 CELLS := $(shell tclsh layout/list_cells.tcl)
 ifneq ($(.SHELLSTATUS),0)
 $(error layout/list_cells.tcl failed)
@@ -20,7 +20,7 @@ SPICE := $(CELLS:%=$(BUILD)/spice/%.spice)
 # every cell but the ring cells, whose probe device is no matched structure
 RING_CHECKED := $(filter-out $(BUILD)/gds/trevet_ring_%,$(GDS))
 
-.PHONY: all layout netlists test unit check-rings signoff clean
+.PHONY: all layout netlists test unit sizing sizing-run sizing-update check-rings signoff clean
 
 all: layout netlists
 
@@ -39,7 +39,24 @@ $(BUILD)/gds/.stamp: $(LAYOUT_SOURCES)
 $(BUILD)/spice/%.spice: $(LAYOUT_SOURCES)
 	tclsh layout/netlist.tcl $(BUILD)/spice $*
 
-test: all unit check-rings signoff
+test: all sizing unit check-rings signoff
+
+# The sizing's outputs are committed, since the layout reads sizing/column.params;
+# a run whose outputs differ from them fails.
+SIZING_WORKERS ?= 2
+
+sizing-run:
+	$(PYTHON) -m sizing.column --out $(BUILD)/sizing --workers $(SIZING_WORKERS)
+
+sizing: sizing-run
+	@cmp -s $(BUILD)/sizing/column.params sizing/column.params || \
+		{ diff $(BUILD)/sizing/column.params sizing/column.params; echo "sizing/column.params is stale: make sizing-update"; exit 1; }
+	@cmp -s $(BUILD)/sizing/sizing.md doc/sizing.md || \
+		{ diff $(BUILD)/sizing/sizing.md doc/sizing.md; echo "doc/sizing.md is stale: make sizing-update"; exit 1; }
+
+sizing-update: sizing-run
+	cp $(BUILD)/sizing/column.params sizing/column.params
+	cp $(BUILD)/sizing/sizing.md doc/sizing.md
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -6,9 +6,10 @@ trevet cascode mirror ratio error over the output window
 .param vdd=1.8 vcm=0.7 iin=12.5u
 * CG is held a fixed step above G (below it for the PMOS mirror), which a level
 * shifter off the gate line can give at every corner. Since the step rides on G,
-* the main drains follow the threshold and stay 60 mV or more above vdsat from
-* cold to hot, down to 0.5 V at OUT.
-.param cg_step_n=0.18 cg_step_p=0.3
+* the main drains follow the threshold. The steps split the headroom between main
+* device and cascode: at the window's worst end (0.5 V at OUT for NMOS, 0.9 V for
+* PMOS, hot) both stay 39 mV or more above vdsat.
+.param cg_step_n=0.14 cg_step_p=0.2
 
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}

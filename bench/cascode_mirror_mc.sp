@@ -5,7 +5,7 @@ trevet cascode mirror ratio of one mismatch sample
 
 .param vdd=1.8 vcm=0.7 iin=12.5u
 * CG bias as in cascode_mirror.sp
-.param cg_step_n=0.18 cg_step_p=0.3
+.param cg_step_n=0.14 cg_step_p=0.2
 
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}

@@ -1,19 +1,17 @@
 Design review
 =============
 
-The column's plan was checked in two rounds before any block was built. Every
-finding comes with a case that fails, and it stays open until a test or a
-sign-off figure would catch that case again. The first round changed the plan
-into the one we build from. The second round came later, and its fixes are not
-in the plan yet, so its rules below are binding on each part when the part is
-built. Whoever builds a part should read its rows here first and update the
+The column's plan was checked before any block was built, first by three
+reviewers, then by five cases sent against the plan, and then once more after
+the plan was revised for temperature. Every finding comes with a case that
+fails, and it stays open until a test or a sign-off figure would catch that case
+again. Whoever builds a part should read its rows here first and update the
 state when the covering test or figure exists.
 
-So far only two parts exist: the bolometer model with its pytest tests
-(``tests/test_bolometer.py``) and the cascode mirror primitive with its
-sign-off rows (``cascode_mirror.ratio_error_pct`` at every corner, and
-``cascode_mirror_mc.ratio_pct`` for mirrors A and B and
-``cascode_mirror_mc.ratio_p_pct`` for mirror C over 30 samples).
+These parts exist now: the bolometer model (``tests/test_bolometer.py``), the
+cascode mirror, the common-centroid pair and the guard rings with their sign-off
+rows and checks, the column sizing (``sizing/``, run by ``make sizing``) and the
+trim calibration fit (``sizing/calibration.py``, ``tests/test_calibration.py``).
 
 First review
 ------------
@@ -204,13 +202,16 @@ row below carries a rule that the part must meet when it is built.
        33.3 mV of the 74 mV. The second difference picked the same code as
        the frozen-read search (12, 12 and 13) and left 0.02 to 0.88 mV. It
        moves about 0.73 mV per code.
-     - Both ``pixel_read`` benches choose the trim code from VOUT alone, by
-       nulling VOUT(190) - 2 VOUT(110) + VOUT(30) with the heating on and the
-       IR constant. IFPN is never part of the search. The frozen read stays
-       only in the reduction, residual and offset figures, whose definitions
-       do not change. A bench test shows that a mirror copy moved by +0.8 %
-       and by -0.8 % moves the chosen code by at most one step.
-     - not built yet
+     - Both ``pixel_read`` benches choose the trim code from VOUT alone, with
+       the heating on and the IR constant. The second difference of the first
+       rule reads M17's triode bend as slope (finding 20), so the search nulls
+       the fitted heating residual of four samples instead. IFPN is never part
+       of the search. The frozen read stays only in the reduction, residual
+       and offset figures, whose definitions do not change. A bench test shows
+       that a mirror copy moved by +0.8 % and by -0.8 % moves the chosen code
+       by at most one step.
+     - The fit is built and tested (``sizing/calibration.py``). The benches
+       are not built yet.
    * - 2
      - The temperature corners keep the bolometer at 100 kOhm, although the
        pixel and the reference follow the substrate. At -40 C the
@@ -221,13 +222,16 @@ row below carries a rule that the part must meet when it is built.
        1.0 mV/nW. At 85 C it carries 39.9 uA, so mirror C takes about 80 uA
        and the supply about 113 uA against 100 uA, and the uncancelled read
        swings 766 mV.
-     - Every bench sets R0 of the pixel and of the reference from the
-       corner's temperature, 381.9 kOhm at -40 C, 100 kOhm at 27 C and
-       31.35 kOhm at 85 C, and keeps the thermal node as the rise above the
-       substrate. The design gives VDET (or the bias scheme), C_int and the
-       ramp scaling as ranges over temperature that keep the responsivity,
-       supply current and output swing rows at every corner.
-     - not built yet
+     - The bolometer model follows the thermistor law at the simulator's
+       temperature, so no bench sets R0 by hand: 561 kOhm at -40 C and
+       37.8 kOhm at 85 C for 100 kOhm at 27 C, with the thermal node as the
+       rise above the substrate. The column works in four temperature bands,
+       which set VDET, C_int and the ramp's coarse scale.
+     - The model and its tests are built. The band table
+       (``doc/sizing.md``) keeps the responsivity at 1.163 mV/nW or more with
+       C_int at its high MiM corner, the supply estimate at 87.0 uA or less
+       and the uncancelled swing at 178 mV or less at every band edge. The
+       column's benches are not built yet.
    * - 3
      - A trim leg for a 1.15 nA step on mirror A's gate line is thousands of
        squares long. It cannot settle within the first microsecond of phi2,
@@ -274,4 +278,133 @@ row below carries a rule that the part must meet when it is built.
        rms to the window integral at every corner. The ``.noise`` run holds X
        at a mid-ramp voltage, so M17, its cascode and the tracking amplifier
        carry their read currents.
-     - not built yet
+     - The sizing's noise estimate adds both terms at every band edge and
+       stays at 3.094 mV or less (``doc/sizing.md``). The noise bench and its
+       post script are not built yet.
+
+Second round, findings 15 to 23
+-------------------------------
+
+The plan was revised for the five cases (its sections Temperature, Tracking the
+pixel, Trim and Budgets) and given once more to a reviewer, who worked cases by
+hand and with short probes of the kit's devices. The review numbers the whole
+round 15 to 23: findings 15 to 19 are the five cases above as the revised plan
+fixes them, and 20 to 23 are the last reviewer's. The rows below follow that
+numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 26 22 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 15
+     - The trim code came from comparing a heated read with a frozen one,
+       which silicon cannot make. With 0.8 % of mirror mismatch (100 nA,
+       160 mV) on top of 74 mV of self-heating, a null of VOUT trims against
+       the mismatch.
+     - serious
+     - The code comes from VOUT alone, by the four-sample fit of finding 20.
+     - Both pixel read benches search with it; ``pixel_read.reduction``.
+     - The fit is built and tested. The benches are not built.
+   * - 16
+     - The corners kept the bolometer at 100 kOhm. With the TCR at -0.02 it is
+       380 to 560 kOhm at -40 C (0.44 mV/nW or less) and 31 to 38 kOhm at
+       85 C (about 113 uA of supply).
+     - serious
+     - The thermistor law in the model at the simulator's temperature, and
+       temperature bands that set VDET, C_int, the I0 coarse ratio and M17's
+       width.
+     - ``tests/test_bolometer.py`` at -40 and 85 C; the sizing's band table;
+       every column row at every corner; the band edges in the crossings
+       study.
+     - Model and band table built. The column's rows and the crossings study
+       are not.
+   * - 17
+     - Trim legs for nA on mirror A's gate line need about 10,900 squares for
+       a 1.15 nA step, with a transit time of about 2 ms against 1 us of
+       settling.
+     - serious
+     - One leg of about 1 uA from mirror A and a ratioed, trimmed splitter
+       that dumps the rest.
+     - The ``splitter`` bench: ratios, span and settling from the phi2 edge.
+     - not built
+   * - 18
+     - No capacitance was given at IPIX, IREF or VOUT. 2 pF at IPIX puts a
+       0.8 MHz pole in amplifier A's loop, about 10 degrees of margin, and
+       8 mV at VOUT from ringing at the end of the reset.
+     - serious
+     - Ranges in the design point, a stability row over R and capacitance,
+       and the pixel read at 3 pF.
+     - ``stability.pm_deg``; ``pixel_read``.
+     - not built. Note that the noise sizing put 4.6 pF of gate on mirror
+       A's and B's gate lines and 11.4 pF on mirror C's (``doc/sizing.md``),
+       which the amplifiers' loops must take.
+   * - 19
+     - The noise figure left out sampled kT/C, and a ``.noise`` run with the
+       precharge switch closed loses the canceller's noise. 3.48 mV passes,
+       3.52 mV with both fails.
+     - moderate
+     - The post script adds kT/C of C0 and C_int at every corner, and
+       ``.noise`` runs with X at mid-ramp.
+     - ``noise.vout_rms_mv``; the sizing's noise estimate.
+     - The sizing adds both terms at every band edge. The noise bench is not
+       built.
+   * - 20
+     - A second difference of three samples reads M17's triode bend as slope:
+       -4.7 mV of residual at the room band's 50 C edge and 9.6x with the
+       trim held at R and C +5 %. It also reads any VOUT step after its first
+       sample as slope, and at ss_cold_low a 0.39 mV step fails the row alone.
+     - serious
+     - Four samples at cycles 49, 96, 143 and 190, a cubic fit from the bias
+       edge, and the fitted heating residual nulled. A frozen read must fit a
+       line within 0.1 mV.
+     - ``tests/test_calibration.py``; ``pixel_read.line_fit_mv``;
+       ``pixel_read.reduction`` and ``offset_mv``; the spread study.
+     - The fit is built. Its tests show it exact on a square-and-cubic read
+       where the second difference is 24 % off, and a 0.39 mV step after the
+       first sample leaving -4.27 mV. The benches are not built.
+   * - 21
+     - A constant error at M17 costs 1.8 V_e / swing. With the swing at
+       11.8 mV in the cold band, 0.9 mV (3 sigma of a 0.3 mV pair) leaves
+       13.8 % (7.2x) at ss_cold_low, and no row sees it.
+     - serious
+     - BAND switches M17's units with I0's coarse ratio, so the swing stays
+       near 40 mV in every band, and the constant error at M17 is budgeted at
+       0.3 mV for 3 sigma.
+     - The ramp sizing's asserts in every band; the spread study at
+       ss_cold_low.
+     - not built (the ramp sizing)
+   * - 22
+     - With the MiM 12.6 % high, the responsivity falls to 0.94 mV/nW at the
+       hot band's 50 C edge (0.6 V) and 0.99 mV/nW at the room band's 0 C
+       edge (5 pF).
+     - serious
+     - C_int by band, with at least 15 % of margin at typical on each band's
+       lower edge.
+     - The sizing's responsivity assert with C_int at its high MiM corner;
+       ``pixel_read.responsivity_mv_per_nw``; crossings at the band edges.
+     - The sizing assert holds at every band edge, 1.163 mV/nW or more. The
+       bench and the crossings are not built.
+   * - 23
+     - At -40 C the I0 path starts late: the I0 cascode alone needs 167 ns at
+       3 nA (41 ns at 15 nA), about 3.4 % of the self-heating.
+     - moderate
+     - I0 at the top of its range in the cold band, every I0 node sized for
+       C dV / I0 of 30 ns or less, and the I0 path kept near its phi2 current
+       in phi1.
+     - ``ramp_start.delay_ns``; the splitter's settling.
+     - not built
+
+The same round checked and kept the thermistor arithmetic (B = 1802 K,
+561 kOhm and 2.23 uA at -40 C), 71 uA of supply at the room band's top edge,
+the mirrors' headroom at VCM = 0.7 V, and the trim span against the halved M17.
+It left one cost open, the flicker noise per responsivity at the band edges.
+The sizing closes it with longer mirrors and four bands
+(``doc/studies/sizing/README.md``). The noise per responsivity turned out worst
+at the cold edge and not at 85 C, because the mirrors' flicker noise does not
+fall as fast as the pixel current.

@@ -35,7 +35,7 @@ namespace eval trevet {
     variable well_over  0.18  ;# n-well past n+ tap
     variable psd_well   0.13  ;# p+ tap to n-well
     variable tap_reach  14.9  ;# diffusion to the nearest tap contact (LU.2, LU.3)
-    variable length_max 100.0 ;# longest gate
+    variable length_max 20.0  ;# longest gate; the kit's model bins end at 20.2 um
     variable row_max    400.0 ;# widest cell, ring included
 }
 

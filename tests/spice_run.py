@@ -1,15 +1,11 @@
 """ngspice runs for the bench tests: the kit's library, one batch run a folder, figures from its log."""
 
 import os
-import re
 import shutil
 import subprocess
 from pathlib import Path
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n"
-VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$", re.I | re.M)
-ERROR = re.compile(r"^\s*(error|fatal)\b|^warning from checkvalid|simulation\(s\) aborted|timestep too small|"
-                   r"interrupted due to error", re.I | re.M)
+from sizing.kit import FAILED as ERROR, SPICEINIT, VALUE
 
 
 def model_library():

@@ -15,6 +15,9 @@ R0 = 100e3
 C = 4.19e-10
 G = 2.39e-7
 TCR = -0.02
+T0 = 300.15
+KELVIN = 273.15
+B = -TCR * T0**2
 VBIAS = 1.25
 LIMIT = 0.5
 
@@ -70,20 +73,58 @@ def close(measured, expected, tolerance):
 
 # closed forms
 
+def resistance(celsius, rise=0.0, r0=R0, b=B):
+    kelvin = celsius + KELVIN + rise
+    return r0 * math.exp(b * (1 / kelvin - 1 / T0))
+
+
+def tcr_at(celsius, b=B):
+    return -b / (celsius + KELVIN) ** 2
+
+
+def rise_at_ratio(target, celsius=27, b=B):
+    """Rise above the substrate at which R has moved by the factor target."""
+    substrate = celsius + KELVIN
+    return -substrate**2 * math.log(target) / (b + substrate * math.log(target))
+
+
 def current_slope(tcr, volts=VBIAS, r0=R0, c=C):
     return -tcr * volts**3 / (r0**2 * c)
 
 
-def time_to_rise(rise, volts=VBIAS, r0=R0, c=C, g=G, tcr=TCR, steps=20000):
+def time_to_rise(rise, volts=VBIAS, celsius=27, r0=R0, c=C, g=G, b=B, steps=20000):
     """Time from T=0 to T=rise with the bias on, Simpson's rule on dt = C dT / (P - G T)."""
     def inverse_rate(temperature):
-        return c / (volts**2 / (r0 * (1 + tcr * temperature)) - g * temperature)
+        return c / (volts**2 / resistance(celsius, temperature, r0, b) - g * temperature)
 
     width = rise / steps
     total = inverse_rate(0) + inverse_rate(rise)
     for index in range(1, steps):
         total += (4 if index % 2 else 2) * inverse_rate(index * width)
     return total * width / 3
+
+
+def dc_rise(volts, r0=R0, g=G):
+    """First root of V^2 / R(T) = G T from T=0 at 27 C, or None below the limit."""
+    def surplus(rise):
+        return volts**2 / resistance(27, rise, r0) - g * rise
+
+    edge = rise_at_ratio(1 - LIMIT)
+    step = edge / 10000
+    lower = 0.0
+    while surplus(lower + step) > 0:
+        lower += step
+        if lower + step > edge:
+            return None
+
+    upper = lower + step
+    for _ in range(60):
+        middle = (lower + upper) / 2
+        if surplus(middle) > 0:
+            lower = middle
+        else:
+            upper = middle
+    return (lower + upper) / 2
 
 
 # thermal response, bias off
@@ -137,11 +178,11 @@ def test_ir_step_time_constant(tmp_path, capacitance, conductance):
 # self-heating, bias stepped on
 
 # the current rises by about 9.3 nA/us at the design point and falls for a positive TCR
-@pytest.mark.parametrize("tcr, nominal", [(TCR, 9.3e-3), (-TCR, -9.3e-3)])
-def test_short_pulse_slopes(tmp_path, tcr, nominal):
+@pytest.mark.parametrize("b, nominal", [(B, 9.3e-3), (-B, -9.3e-3)])
+def test_short_pulse_slopes(tmp_path, b, nominal):
     values = run_clean(
         tmp_path,
-        f"Vbias p 0 pwl(0 0 10n {VBIAS})\nX1 p 0 trevet_bolometer R0={R0} TCR={tcr}",
+        f"Vbias p 0 pwl(0 0 10n {VBIAS})\nX1 p 0 trevet_bolometer R0={R0} B={b}",
         "tran 10n 6u\n"
         "let current = -i(vbias)\n"
         "meas tran rise1 find v(x1.t) at=1u\n"
@@ -154,7 +195,7 @@ def test_short_pulse_slopes(tmp_path, tcr, nominal):
     assert close(temperature_slope, VBIAS**2 / (R0 * C), 0.01)
 
     slope = (values["current5"] - values["current1"]) / 4e-6
-    assert close(slope, current_slope(tcr), 0.02)
+    assert close(slope, current_slope(tcr_at(27, b)), 0.02)
     assert close(slope, nominal, 0.02)
 
 
@@ -179,7 +220,7 @@ def test_frozen_pixel_keeps_its_resistance(tmp_path, pir, start):
         "meas tran risemin min v(x1.t)",
         ["highest", "lowest", "risemax", "risemin"],
     )
-    expected = VBIAS / (R0 * (1 + TCR * start))
+    expected = VBIAS / resistance(27, start)
     assert (values["highest"] - values["lowest"]) <= 2e-6 * expected
     assert close(values["highest"], expected, 1e-5)
     assert abs(values["risemax"] - start) <= 1e-6 * abs(start) + 1e-9
@@ -219,6 +260,80 @@ def test_frozen_dc_current(tmp_path, r0):
     assert close(values["reference"], VBIAS / r0, 1e-6)
 
 
+# substrate temperature
+
+MODELS = ["trevet_bolometer", "trevet_bolometer_ref"]
+
+CORNERS = [-40, 27, 85]
+
+
+def frozen_at(model, celsius, where):
+    """A frozen instance, with the temperature set by .temp or by set temp."""
+    netlist = f"Vbias p 0 {VBIAS}\nX1 p 0 {model} R0={R0} FREEZE=1"
+    if where == "netlist":
+        return f"{netlist}\n.temp {celsius}", ""
+    return netlist, f"set temp={celsius}\n"
+
+
+@pytest.mark.parametrize("where", ["netlist", "control"])
+@pytest.mark.parametrize("model", MODELS)
+@pytest.mark.parametrize("celsius, rounded", [(-40, 561e3), (27, 100e3), (85, 37.8e3)])
+def test_resistance_at_corner_temperature(tmp_path, where, model, celsius, rounded):
+    netlist, control = frozen_at(model, celsius, where)
+    values = run_clean(
+        tmp_path,
+        netlist,
+        f"{control}op\nlet ohms = -{VBIAS}/i(vbias)\nprint ohms",
+        ["ohms"],
+    )
+    assert close(values["ohms"], resistance(celsius), 1e-5)
+    assert close(values["ohms"], rounded, 1e-3)
+
+
+# numdgt keeps the 15 digits that a difference over 0.02 K needs
+@pytest.mark.parametrize("model", MODELS)
+@pytest.mark.parametrize("celsius", CORNERS)
+def test_tcr_from_temperature_step(tmp_path, model, celsius):
+    step = 0.01
+    values = run_clean(
+        tmp_path,
+        f"Vbias p 0 {VBIAS}\nX1 p 0 {model} R0={R0} FREEZE=1",
+        "set numdgt=15\n"
+        f"set temp={celsius - step}\n"
+        f"op\nlet cold = -{VBIAS}/i(vbias)\nprint cold\n"
+        f"set temp={celsius + step}\n"
+        f"op\nlet warm = -{VBIAS}/i(vbias)\nprint warm",
+        ["cold", "warm"],
+    )
+    measured = math.log(values["warm"] / values["cold"]) / (2 * step)
+    assert close(measured, tcr_at(celsius), 1e-3)
+
+
+@pytest.mark.parametrize("celsius", CORNERS)
+def test_tcr_from_thermal_node_step(tmp_path, celsius):
+    step = 0.01
+    values = run_clean(
+        tmp_path,
+        f"Vcold c 0 {VBIAS}\nX1 c 0 trevet_bolometer R0={R0} FREEZE=1\n"
+        f"Vwarm w 0 {VBIAS}\nX2 w 0 trevet_bolometer R0={R0} FREEZE=1\n"
+        f".ic v(x1.t)={-step} v(x2.t)={step}\n"
+        f".temp {celsius}",
+        "set numdgt=15\n"
+        "tran 10n 1u\n"
+        "let last = length(time) - 1\n"
+        f"let cold = -{VBIAS}/i(vcold)[last]\n"
+        f"let warm = -{VBIAS}/i(vwarm)[last]\n"
+        "let coldrise = v(x1.t)[last]\n"
+        "let warmrise = v(x2.t)[last]\n"
+        "print cold warm coldrise warmrise",
+        ["cold", "warm", "coldrise", "warmrise"],
+    )
+    assert close(values["coldrise"], -step, 1e-6)
+    assert close(values["warmrise"], step, 1e-6)
+    measured = math.log(values["warm"] / values["cold"]) / (values["warmrise"] - values["coldrise"])
+    assert close(measured, tcr_at(celsius), 1e-3)
+
+
 # electro-thermal DC point
 
 def test_dc_point_at_low_bias(tmp_path):
@@ -229,16 +344,14 @@ def test_dc_point_at_low_bias(tmp_path):
         "op\nlet rise = v(x1.t)\nlet current = -i(vbias)\nprint rise current",
         ["rise", "current"],
     )
-    # G T (1 + TCR T) = V^2 / R0, the root that starts from T = 0
-    load = volts**2 / (R0 * G)
-    rise = (1 - math.sqrt(1 + 4 * TCR * load)) / (-2 * TCR)
+    rise = dc_rise(volts)
+    assert rise is not None
     assert close(values["rise"], rise, 1e-3)
-    assert close(values["current"], volts / (R0 * (1 + TCR * rise)), 1e-4)
+    assert close(values["current"], volts / resistance(27, rise), 1e-4)
 
 
 def test_no_dc_point_with_full_bias(tmp_path):
-    # G T (1 + TCR T) = V^2 / R0 has no real root here
-    assert 4 * abs(TCR) * VBIAS**2 / (R0 * G) > 1
+    assert dc_rise(VBIAS) is None
     run_failing(
         tmp_path,
         f"Vbias p 0 {VBIAS}\nX1 p 0 trevet_bolometer R0={R0}",
@@ -249,51 +362,64 @@ def test_no_dc_point_with_full_bias(tmp_path):
 
 # resistance limit
 
-@pytest.mark.parametrize("side", [1, -1])
-def test_limit_at_operating_point(tmp_path, side):
-    inside = side * 0.98 * LIMIT / abs(TCR)
+# PIR / G sets the rise, which is negative where cooling reaches the bound
+@pytest.mark.parametrize("celsius", CORNERS)
+@pytest.mark.parametrize("b", [B, -B])
+@pytest.mark.parametrize("bound", [1 - LIMIT, 1 + LIMIT])
+def test_limit_at_operating_point(tmp_path, celsius, b, bound):
+    edge = rise_at_ratio(bound, celsius, b)
+    inside = 0.98 * edge
+    outside = 1.02 * edge
+    netlist = f"Vbias p 0 1m\n.temp {celsius}\nX1 p 0 trevet_bolometer R0={R0} B={b}"
+
     values = run_clean(
         tmp_path,
-        f"Vbias p 0 1m\nX1 p 0 trevet_bolometer R0={R0} PIR={inside * G}",
+        f"{netlist} PIR={inside * G}",
         "op\nlet current = -i(vbias)\nprint current",
         ["current"],
     )
-    assert close(values["current"], 1e-3 / (R0 * (1 + TCR * inside)), 1e-4)
+    assert close(values["current"], 1e-3 / resistance(celsius, inside, b=b), 1e-4)
 
-    outside = side * 1.02 * LIMIT / abs(TCR)
     log = run_failing(
         tmp_path,
-        f"Vbias p 0 1m\nX1 p 0 trevet_bolometer R0={R0} PIR={outside * G}",
+        f"{netlist} PIR={outside * G}",
         "op\nprint v(x1.t)",
         "out of range for sqrt",
     )
     assert "bcheck_resistance" in log.lower()
 
+    # a limit on R / R0 would judge this pair differently away from 27 C
+    if celsius != 27:
+        verdicts = [abs(resistance(celsius, rise, b=b) / R0 - 1) <= LIMIT for rise in (inside, outside)]
+        assert verdicts != [True, False]
 
-def test_limit_in_transient(tmp_path):
-    edge = LIMIT / abs(TCR)
-    on_inside = time_to_rise(0.98 * edge)
+
+# -40 C needs more than 1.25 V to reach the limit at all
+@pytest.mark.parametrize("celsius, volts", [(27, VBIAS), (-40, 2.5), (85, VBIAS)])
+def test_limit_in_transient(tmp_path, celsius, volts):
+    edge = rise_at_ratio(1 - LIMIT, celsius)
+    on_inside = time_to_rise(0.98 * edge, volts, celsius)
     values = run_clean(
         tmp_path,
-        f"Vbias p 0 pwl(0 0 10n {VBIAS} {on_inside} {VBIAS} {on_inside + 10e-9} 0)\n"
-        f"X1 p 0 trevet_bolometer R0={R0}",
+        f"Vbias p 0 pwl(0 0 10n {volts} {on_inside} {volts} {on_inside + 10e-9} 0)\n"
+        f".temp {celsius}\nX1 p 0 trevet_bolometer R0={R0}",
         "tran 100n 1m\nmeas tran peak max v(x1.t)",
         ["peak"],
     )
     assert close(values["peak"], 0.98 * edge, 0.005)
 
-    on_outside = time_to_rise(1.02 * edge)
+    on_outside = time_to_rise(1.02 * edge, volts, celsius)
     log = run_failing(
         tmp_path,
-        f"Vbias p 0 pwl(0 0 10n {VBIAS} {on_outside} {VBIAS} {on_outside + 10e-9} 0)\n"
-        f"X1 p 0 trevet_bolometer R0={R0}",
+        f"Vbias p 0 pwl(0 0 10n {volts} {on_outside} {volts} {on_outside + 10e-9} 0)\n"
+        f".temp {celsius}\nX1 p 0 trevet_bolometer R0={R0}",
         "tran 100n 1m",
         "out of range for sqrt",
     )
     assert "tran simulation(s) aborted" in log
     stopped = re.search(r"Timestep too small; time = ([-+.\deE]+)", log)
     assert stopped is not None, log
-    assert close(float(stopped.group(1)), time_to_rise(edge), 0.01)
+    assert close(float(stopped.group(1)), time_to_rise(edge, volts, celsius), 0.01)
 
 
 def test_runaway_stops_with_an_error(tmp_path):
@@ -327,7 +453,8 @@ BAD_PARAMETERS = [
     ("R0=1e5e3", "undefined parameter"),
     (f"R0={R0} C=abc", "undefined parameter"),
     (f"R0={R0} G=abc", "undefined parameter"),
-    (f"R0={R0} TCR=abc", "undefined parameter"),
+    (f"R0={R0} B=abc", "undefined parameter"),
+    (f"R0={R0} B=1.8e3e3", "undefined parameter"),
     (f"R0={R0} PIR=abc", "undefined parameter"),
     (f"R0={R0} FREEZE=abc", "undefined parameter"),
     (f"R0={R0} C=4.19ee-10", "unknown parameter"),
@@ -339,9 +466,9 @@ GOOD_PARAMETERS = [
     (f"R0={R0} G=1e-21", R0),
     (f"R0={R0} FREEZE=0", R0),
     (f"R0={R0} FREEZE=1", R0),
+    (f"R0={R0} B=0", R0),
+    (f"R0={R0} B={-B}", R0),
 ]
-
-MODELS = ["trevet_bolometer", "trevet_bolometer_ref"]
 
 
 @pytest.mark.parametrize("model", MODELS)
@@ -370,12 +497,14 @@ def test_good_parameter_runs(tmp_path, model, parameters, resistance):
     assert close(values["current"], 1e-3 / resistance, 1e-6)
 
 
+# TCR is the parameter that B replaced
 @pytest.mark.xfail(strict=False, reason="ngspice ignores an instance parameter that the subcircuit does not declare")
 @pytest.mark.parametrize("model", MODELS)
-def test_misspelled_parameter_fails(tmp_path, model):
+@pytest.mark.parametrize("misspelled", ["TRC=-0.02", "TCR=-0.02", "BETA=1801.8", "B0=1801.8"])
+def test_misspelled_parameter_fails(tmp_path, model, misspelled):
     run_failing(
         tmp_path,
-        f"Vbias p 0 1m\nX1 p 0 {model} R0={R0} TRC=-0.02",
+        f"Vbias p 0 1m\nX1 p 0 {model} R0={R0} {misspelled}",
         "op\nprint i(vbias)",
         "error",
     )

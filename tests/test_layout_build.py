@@ -184,3 +184,66 @@ def test_make_fails_on_a_planted_draw_fault(tmp_path, fault, words):
     assert not (tree / "build" / "gds" / ".stamp").exists()
     assert list((tree / "build" / "gds").glob("*.gds")) == []
     assert list((tree / "build" / "mag").glob("*.mag")) == []
+
+
+# the column-size mirrors read the sizing's output
+
+SIZING = ROOT / "sizing" / "column.params"
+
+
+def list_cells(sizing):
+    environment = dict(os.environ, TREVET_SIZING=str(sizing))
+    return subprocess.run([tool("tclsh"), str(ROOT / "layout" / "list_cells.tcl")], env=environment,
+                          capture_output=True, text=True)
+
+
+def sizing_copy(tmp_path, replace=None, drop=None, extra=""):
+    lines = []
+    for line in SIZING.read_text().splitlines():
+        words = line.split("#", 1)[0].split()
+        if words and words[0] == drop:
+            continue
+        if words and replace and words[0] in replace:
+            line = f"{words[0]} {replace[words[0]]}"
+        lines.append(line)
+    path = tmp_path / "column.params"
+    path.write_text("\n".join(lines) + "\n" + extra)
+    return path
+
+
+def test_mirror_cells_take_the_sizing(tmp_path):
+    path = sizing_copy(tmp_path, replace={"mirror_n_l": "15"})
+    environment = dict(os.environ, TREVET_SIZING=str(path))
+    result = subprocess.run([tool("tclsh"), str(ROOT / "layout" / "netlist.tcl"), str(tmp_path / "spice"),
+                             "trevet_mirror_n_col"], env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "spice" / "trevet_mirror_n_col.spice").read_text()
+    assert " L=15 " in text and " L=20 " not in text
+
+
+@pytest.mark.parametrize("case, words", [
+    ({"drop": "mirror_p_wc"}, "column.params has no mirror_p_wc"),
+    ({"extra": "mirror_n_w 10\n"}, "mirror_n_w is given twice"),
+    ({"extra": "mirror_n_x\n"}, "expected 'name value'"),
+    ({"extra": "mirror_n_x 1 2\n"}, "expected 'name value'"),
+    ({"extra": "mirror_n_x {1\n"}, "expected 'name value'"),
+])
+def test_bad_sizing_file_stops_the_cell_list(tmp_path, case, words):
+    result = list_cells(sizing_copy(tmp_path, **case))
+    assert result.returncode != 0
+    assert words in result.stderr
+
+
+def test_bad_size_in_the_sizing_file_stops_the_netlist(tmp_path):
+    path = sizing_copy(tmp_path, replace={"mirror_n_w": "ten"})
+    environment = dict(os.environ, TREVET_SIZING=str(path))
+    result = subprocess.run([tool("tclsh"), str(ROOT / "layout" / "netlist.tcl"), str(tmp_path / "spice"),
+                             "trevet_mirror_n_col"], env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "cascode mirror w 'ten' is not a number" in result.stderr
+
+
+def test_missing_sizing_file_stops_the_cell_list(tmp_path):
+    result = list_cells(tmp_path / "none.params")
+    assert result.returncode != 0
+    assert "cannot read the sizing file" in result.stderr

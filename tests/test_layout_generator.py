@@ -65,9 +65,10 @@ def test_size_limits(key, inside, past, words):
 
 @pytest.mark.parametrize("key", ["l", "lc"])
 def test_length_upper_bound(key):
-    # no row of six fingers fits at 100 um, so the row limit refuses the inside case
-    refused(with_value(key, "100.005"), f"{key} 100.005 is over the maximum of 100 um")
-    refused(with_value(key, "100"), "over the 400 um limit of a row")
+    # the kit's model bins end at 20.2 um, so a longer gate would draw but never simulate
+    ok, output = check(with_value(key, "20"))
+    assert ok, output
+    refused(with_value(key, "20.005"), f"{key} 20.005 is over the maximum of 20 um")
 
 
 @pytest.mark.parametrize("device, lmin", DEVICES.items())

@@ -61,7 +61,8 @@ def test_bounds(key, inside, past, words):
 
 
 def test_length_upper_bound():
-    refused(with_value("l", "100.005"), "pair l 100.005 is over the maximum of 100 um")
+    accepted(with_value("l", "20"))
+    refused(with_value("l", "20.005"), "pair l 20.005 is over the maximum of 20 um")
 
 
 @pytest.mark.parametrize("parameters, words", [

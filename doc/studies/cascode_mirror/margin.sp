@@ -3,7 +3,7 @@ trevet n_col drain margins at OUT = 0.5 V, hot corners
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
 .temp 85
 .include build/spice/trevet_mirror_n_col.spice
-.param vdd=1.98 vcm=0.7 iin=12.5u cg_step_n=0.18
+.param vdd=1.98 vcm=0.7 iin=12.5u cg_step_n=0.14
 
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
@@ -17,8 +17,8 @@ Voutn outn 0 0.5
 .control
 op
 * unit 1 of the BAAB row is an output unit
-let cascode_margin = @m.xn.xc1a.msky130_fd_pr__nfet_01v8[vds] - @m.xn.xc1a.msky130_fd_pr__nfet_01v8[vdsat]
-let main_margin = @m.xn.xm1a.msky130_fd_pr__nfet_01v8[vds] - @m.xn.xm1a.msky130_fd_pr__nfet_01v8[vdsat]
+let cascode_margin = @m.xn.xc1a.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xn.xc1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let main_margin = @m.xn.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xn.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 print cascode_margin main_margin
 .endc
 .end

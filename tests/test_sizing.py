@@ -1,0 +1,431 @@
+"""Column sizing: its inputs, its closed forms, its asserts and its runs of the kit."""
+
+import copy
+import math
+from pathlib import Path
+
+import pytest
+
+from sizing import column, kit, params
+from sizing.bolometer import Pixel
+from sizing.noise import ktc, window_rms
+from sizing.params import SizingError
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "sizing" / "design.params"
+WINDOW = 8e-6
+
+
+def design():
+    return column.load_design(DESIGN)
+
+
+def pixel():
+    return column.pixel_of(design())
+
+
+def edited(tmp_path, changes, source=DESIGN):
+    """A copy of the design file with some lines replaced, dropped (None) or added."""
+    lines, seen = [], set()
+    for line in source.read_text().splitlines():
+        name = line.split("#", 1)[0].split()[0] if line.split("#", 1)[0].split() else None
+        if name in changes:
+            seen.add(name)
+            if changes[name] is not None:
+                lines.append(f"{name} {changes[name]}")
+            continue
+        lines.append(line)
+    lines += [f"{name} {value}" for name, value in changes.items() if name not in seen and value is not None]
+    path = tmp_path / "design.params"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def synthetic(values, density=1e-26, shift=6.0, sigma=0.5e-3, mim=(2.0e-13, 2.27e-13, 1.75e-13)):
+    """Kit figures without ngspice: a flat spectrum, equal and opposite leg sensitivities."""
+    bands = column.bands_of(values)
+    points = column.operating_points(values, bands)
+
+    def figure():
+        return {"frequencies": [1.0, 1e8], "densities": [density, density], "gm_id": shift,
+                "shift_in": -shift, "shift_out": shift, "fingers_in": 4, "fingers_out": 4}
+    return {"mim": dict(zip(("nominal", "high", "low"), mim)), "points": points,
+            "mirrors": {mirror: [figure() for _ in points] for mirror in column.MIRRORS},
+            "sigma": {mirror: sigma for mirror in column.MIRRORS}}
+
+
+def verdict(values, figures, name):
+    result = column.size(values, figures)
+    return column.worst(result["checks"], name)
+
+
+# parameter files
+
+def test_design_file_reads():
+    values = design()
+    assert values["bolometer_r0"] == 100e3
+    assert values["mirror_n_device"] == "nfet_01v8_lvt"
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"vcm": None}, "missing parameter vcm"),
+    ({"vcm": "0.7.1"}, "vcm is not a number"),
+    ({"vcm": "abc"}, "vcm is not a number"),
+    ({"vcm": "nan"}, "vcm is not a number"),
+    ({"vcm": "inf"}, "vcm is not a number"),
+    ({"vcm": "1e999"}, "vcm is not a number"),
+    ({"vcm": ""}, "expected 'name value'"),
+    ({"vcm": "0.7 0.8"}, "expected 'name value'"),
+    ({"vcn": "0.7"}, "unknown parameter vcn"),
+    ({"mirror_n_device": "nfet-01v8"}, "mirror_n_device is not a name"),
+    ({"mirror_n_device": "pfet_01v8_lvt"}, "mirror n must be an nfet"),
+    ({"mirror_n_nin": "1.5"}, "mirror_n_nin must be a whole number"),
+    ({"mirror_p_ratio": "0"}, "mirror_p_ratio must be a whole number"),
+    ({"c0": "0"}, "c0 must be positive"),
+    ({"bolometer_r0": "-1"}, "bolometer_r0 must be positive"),
+    ({"supply_bias": "-1e-9"}, "supply_bias must not be negative"),
+])
+def test_bad_design_file_is_refused(tmp_path, changes, words):
+    with pytest.raises(SizingError, match=words):
+        column.load_design(edited(tmp_path, changes))
+
+
+def test_repeated_parameter_is_refused(tmp_path):
+    path = tmp_path / "design.params"
+    path.write_text(DESIGN.read_text() + "vcm 0.7\n")
+    with pytest.raises(SizingError, match="vcm is given twice"):
+        column.load_design(path)
+
+
+def test_missing_design_file_is_refused(tmp_path):
+    with pytest.raises(SizingError, match="cannot read"):
+        column.load_design(tmp_path / "none.params")
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"cool_top": "-40"}, "band cool runs from -25"),
+    ({"cold_top": "-40"}, "band cold runs from -40"),
+    ({"hot_top": "80"}, "the last band ends at 80"),
+    ({"room_bias": "0"}, "band room has a bias of 0"),
+])
+def test_bad_bands_are_refused(tmp_path, changes, words):
+    values = column.load_design(edited(tmp_path, changes))
+    with pytest.raises(SizingError, match=words):
+        column.bands_of(values)
+
+
+@pytest.mark.parametrize("text", ["1.2.3", "abc", "nan", "-inf", "0x10", "1e5e3"])
+def test_params_reader_refuses_a_garbled_number(tmp_path, text):
+    path = tmp_path / "x.params"
+    path.write_text(f"value {text}\n")
+    with pytest.raises(SizingError, match="value is not a number"):
+        params.read(path, {"value": "number"})
+
+
+def test_main_fails_on_a_garbled_design_file(tmp_path, capsys):
+    path = edited(tmp_path, {"bolometer_b": "1.8e3e3"})
+    assert column.main(["--design", str(path), "--out", str(tmp_path / "out")]) == 1
+    assert "bolometer_b is not a number" in capsys.readouterr().err
+    assert not (tmp_path / "out" / "column.params").exists()
+
+
+def test_main_fails_on_a_missing_design_file(tmp_path, capsys):
+    assert column.main(["--design", str(tmp_path / "none.params"), "--out", str(tmp_path / "out")]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+# closed forms against hand calculations
+
+def test_resistance_at_the_corners():
+    assert pixel().resistance(-40) == pytest.approx(561.3e3, rel=1e-3)
+    assert pixel().resistance(85) == pytest.approx(37.83e3, rel=1e-3)
+    assert pixel().resistance(27) == pytest.approx(100e3, rel=1e-9)
+    assert pixel().tcr(-40) == pytest.approx(-1801.8 / 233.15 ** 2, rel=1e-4)
+
+
+def test_responsivity_at_27_c_and_5_pf():
+    # 0.02 * 12.5 uA / 0.239 uW/K * 8 us / 5 pF = 1.67 mV/nW
+    assert pixel().responsivity(27, 1.25, WINDOW, 5e-12) * 1e-6 == pytest.approx(1.67, rel=3e-3)
+
+
+def test_heating_slope_at_27_c():
+    assert pixel().heating_slope(27, 1.25) == pytest.approx(9.3e-3, rel=3e-3)
+
+
+def test_uncancelled_swing_against_the_linear_ramp():
+    # 9.32 nA/us over 0.95 to 8.95 us from the bias edge into 5 pF: 73.8 mV by hand
+    slope = pixel().heating_slope(27, 1.25)
+    by_hand = slope / (2 * 5e-12) * ((8.95e-6) ** 2 - (0.95e-6) ** 2)
+    assert by_hand == pytest.approx(73.8e-3, rel=2e-3)
+    swing = pixel().uncancelled(27, 1.25, 0.55e-6, 1.5e-6, 9.5e-6, 5e-12)
+    assert swing == pytest.approx(by_hand, rel=0.01)
+    assert swing > by_hand
+
+
+def test_supply_estimate_at_27_c():
+    values = design()
+    figures = synthetic(values)
+    result = column.size(values, figures)
+    band = next(band for band in result["bands"] if band.low < 27 < band.high)
+    # 2.08 * 12.5 uA + 15 + 9 + 4 + 4 uA = 58 uA by hand, at 27 C
+    current = pixel().current(27, 1.25)
+    estimate = 2.08 * current + 32e-6
+    assert estimate == pytest.approx(58e-6, rel=1e-3)
+    assert band.edges[0]["supply"] < estimate < band.edges[1]["supply"]
+
+
+def test_ktc_by_hand():
+    assert ktc(300.15, 1e-12) == pytest.approx(64.37e-6, rel=1e-3)
+
+
+def test_white_noise_window():
+    # a flat spectrum S integrated for T: S T / 2 over C squared
+    density = 4e-24
+    rms = window_rms([1.0, 1e3, 1e8], [density] * 3, WINDOW, 5e-12)
+    assert rms == pytest.approx(math.sqrt(density * WINDOW / 2) / 5e-12, rel=2e-3)
+    assert window_rms([1.0, 1e8], [density] * 2, WINDOW, 2.5e-12) == pytest.approx(2 * rms, rel=1e-9)
+
+
+def test_flicker_noise_window_against_a_finer_sum():
+    constant = 1e-20
+    frequencies = [10 ** (k / 20) for k in range(161)]
+    rms = window_rms(frequencies, [constant / f for f in frequencies], WINDOW, 5e-12)
+    # plain midpoint sum on a fine log grid up to 10 MHz and the mean window above
+    total, steps = 0.0, 400000
+    top = 1e7
+    for k in range(steps):
+        f = math.exp(math.log(top) * (k + 0.5) / steps)
+        total += constant / f * (math.sin(math.pi * f * WINDOW) / (math.pi * f)) ** 2 * f * math.log(top) / steps
+    total += constant / (2 * math.pi ** 2) * (1 / (2 * top ** 2) - 1 / (2 * 1e16))
+    assert rms == pytest.approx(math.sqrt(total) / 5e-12, rel=5e-3)
+
+
+@pytest.mark.parametrize("frequencies, densities", [
+    ([1.0], [1e-24]),
+    ([1.0, 1.0], [1e-24, 1e-24]),
+    ([10.0, 1.0], [1e-24, 1e-24]),
+    ([1.0, 10.0], [1e-24, -1e-24]),
+    ([1.0, 10.0], [1e-24, float("nan")]),
+    ([1.0, 10.0], [1e-24]),
+])
+def test_bad_spectrum_is_refused(frequencies, densities):
+    with pytest.raises(ValueError):
+        window_rms(frequencies, densities, WINDOW, 5e-12)
+
+
+# the asserts, each just inside and just past its limit
+
+@pytest.mark.parametrize("side, passes", [(-1e-6, True), (1e-6, False)])
+def test_supply_limit(side, passes):
+    values = design()
+    figures = synthetic(values)
+    check = verdict(values, figures, "supply")
+    values["supply_bias"] += column.LIMITS["supply"] * (1 + side) - check.value
+    assert verdict(values, figures, "supply").passed is passes
+
+
+@pytest.mark.parametrize("side, passes", [(-1e-6, True), (1e-6, False)])
+def test_noise_limit(side, passes):
+    values = design()
+    target = column.LIMITS["noise"] * (1 + side)
+    density = 1e-26
+    # scale the spectrum until the worst edge sits on the target; the worst edge can
+    # move as the mirrors' share grows, so a few rounds
+    for _ in range(6):
+        result = column.size(values, synthetic(values, density=density))
+        check = column.worst(result["checks"], "noise")
+        edge = next(edge for band in result["bands"] for edge in band.edges
+                    if f"{band.name} {edge['temperature']:g} C" == check.where)
+        fixed = edge["noise_c0"] ** 2 + edge["noise_cint"] ** 2
+        density *= (target ** 2 - fixed) / (check.value ** 2 - fixed)
+    check = verdict(values, synthetic(values, density=density), "noise")
+    assert check.value == pytest.approx(target, rel=1e-9)
+    assert check.passed is passes
+
+
+@pytest.mark.parametrize("side, passes", [(-1e-6, False), (1e-6, True)])
+def test_swing_limit(side, passes):
+    values = design()
+    figures = synthetic(values)
+    check = verdict(values, figures, "swing")
+    values["output_room"] = check.value * (1 + side)
+    assert verdict(values, figures, "swing").passed is passes
+
+
+@pytest.mark.parametrize("mirror", column.MIRRORS)
+@pytest.mark.parametrize("side, passes", [(-1e-6, True), (1e-6, False)])
+def test_mismatch_limit(mirror, side, passes):
+    values = design()
+    # 100 * sigma * shift * sqrt(1/4 + 1/4) at the limit
+    sigma = column.LIMITS["mismatch"] * (1 + side) / (100 * 6.0 * math.sqrt(0.5))
+    figures = synthetic(values, sigma=sigma)
+    check = verdict(values, figures, f"mismatch {mirror}")
+    assert check.value == pytest.approx(column.LIMITS["mismatch"], rel=1e-5)
+    assert check.passed is passes
+
+
+@pytest.mark.parametrize("side", [-1e-6, 1e-6])
+def test_responsivity_limit_with_one_unit(side):
+    values = design()
+    band = column.bands_of(values)[0]
+    per_farad = pixel().responsivity(band.low, band.bias, WINDOW, 1.0) * 1e-6
+    high = per_farad / column.LIMITS["responsivity"] * (1 + side)
+    figures = synthetic(values, mim=(0.9 * high, high, 0.8 * high))
+    if side < 0:
+        result = column.size(values, figures)
+        assert result["bands"][0].units == 1
+        assert column.worst(result["checks"][:4], "responsivity").passed
+    else:
+        with pytest.raises(SizingError, match="no C_int of whole MiM units"):
+            column.size(values, figures)
+
+
+@pytest.mark.parametrize("side, passes", [(-1e-6, True), (1e-6, False)])
+def test_vdet_limit(side, passes):
+    values = design()
+    values["cold_bias"] = column.LIMITS["vdet"] * (1 + side) - values["vcm"]
+    figures = synthetic(values)
+    if passes:
+        column.size(values, figures)
+    else:
+        with pytest.raises(SizingError, match="VDET"):
+            column.size(values, figures)
+
+
+def test_c_int_takes_the_largest_whole_unit_count():
+    values = design()
+    figures = synthetic(values)
+    for band in column.size(values, figures)["bands"]:
+        lowest = min(edge["responsivity"] for edge in band.edges)
+        assert lowest >= column.LIMITS["responsivity"]
+        assert lowest * band.units / (band.units + 1) < column.LIMITS["responsivity"]
+
+
+# picking the worst
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_picks_the_smallest_margin_in_either_order(order):
+    checks = [column.Check("noise", "a", 3.0e-3, 3.2e-3, "max"), column.Check("noise", "b", 3.1e-3, 3.2e-3, "max"),
+              column.Check("swing", "c", 0.69, 0.7, "max")][::order]
+    assert column.worst(checks, "noise").where == "b"
+    checks = [column.Check("responsivity", "a", 1.3, 1.15, "min"),
+              column.Check("responsivity", "b", 1.2, 1.15, "min")][::order]
+    assert column.worst(checks, "responsivity").where == "b"
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_c_int_follows_the_weaker_edge(tmp_path, sign):
+    # a positive TCR turns the responsivity round, so the upper edge is the weaker
+    values = column.load_design(edited(tmp_path, {"bolometer_b": f"{sign * 1801.80045}"}))
+    figures = synthetic(values)
+    band = column.size(values, figures)["bands"][1]
+    weaker = 0 if sign > 0 else 1
+    assert band.edges[weaker]["responsivity"] < band.edges[1 - weaker]["responsivity"]
+    assert band.edges[weaker]["responsivity"] * band.units / (band.units + 1) < column.LIMITS["responsivity"]
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(SizingError):
+        column.worst([], "noise")
+
+
+# the kit, through ngspice
+
+def test_threshold_sigma_by_hand():
+    # the kit's 5.456 mV um over the square root of one 5/20 finger
+    assert kit.threshold_sigma("nfet_01v8_lvt", 5, 20) == pytest.approx(5.456e-3 / 10, rel=1e-9)
+    assert kit.threshold_sigma("pfet_01v8_lvt", 12.5, 10) == pytest.approx(10.89e-3 / math.sqrt(125), rel=1e-9)
+    # nfet_01v8 scales its term by the kit's geometry factors
+    factor = (0.008 * 8 / 10 + 0.992) * (0.035 * 7 / 2.5 + 0.965) * (0.001 * 56 / 25 + 0.999)
+    assert kit.threshold_sigma("nfet_01v8", 2.5, 10) == pytest.approx(3.356e-3 / 5 * factor, rel=1e-9)
+
+
+def test_threshold_sigma_of_an_unknown_device_fails():
+    with pytest.raises(SizingError, match="nokit"):
+        kit.threshold_sigma("nokit", 5, 20)
+
+
+def test_mim_unit_by_hand(tmp_path):
+    unit = kit.mim_unit(tmp_path, 10, 10)
+    # 2 fF/um2 on the drawn size grown by 0.15 um, and the kit's corner steps
+    assert unit["nominal"] == pytest.approx(2e-15 * 10.15 ** 2, rel=1e-4)
+    assert unit["high"] == pytest.approx(2.23e-15 * 10.245 ** 2, rel=1e-4)
+    assert unit["low"] == pytest.approx(1.78e-15 * 10.055 ** 2, rel=1e-4)
+
+
+def test_mirror_run_against_a_second_reading(tmp_path):
+    values = design()
+    parameters = column.mirror_parameters(values, "n")
+    current = 12.5e-6
+    figure, = kit.mirror_points(tmp_path, parameters, values["mirror_n_cascode_step"], [(27.0, current)],
+                                values["vdd_nominal"], values["vcm"])
+    # a 1:1 mirror's output moves as much for its output leg as against it for its input leg
+    assert figure["shift_out"] == pytest.approx(-figure["shift_in"], rel=0.02)
+    # an nfet's ratio moves by gm/Id for a threshold shift on its whole output leg
+    assert abs(figure["shift_out"]) == pytest.approx(figure["gm_id"], rel=0.05)
+    # the kit's white drain noise is close to 2 q I a device, and the flicker far above it at 1 Hz
+    floor = figure["densities"][-1]
+    assert floor == pytest.approx(2 * 2 * 1.602e-19 * current, rel=0.5)
+    assert figure["densities"][0] > 100 * floor
+
+
+def test_mirror_run_refuses_a_length_past_the_kit(tmp_path):
+    values = design()
+    parameters = dict(column.mirror_parameters(values, "n"), l="30")
+    with pytest.raises(SizingError):
+        kit.mirror_points(tmp_path, parameters, 0.18, [(27.0, 12.5e-6)], 1.8, 0.7)
+
+
+def test_generator_length_bound_matches_the_kit(tmp_path):
+    import subprocess
+    bound = subprocess.run(["tclsh"], input=f"source {ROOT / 'layout' / 'trevet.tcl'}\nputs $trevet::length_max\n",
+                           capture_output=True, text=True, check=True).stdout.strip()
+    devices = ["nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"]
+    lines = [f"X{index} d{index} g 0 0 sky130_fd_pr__{device} L={bound} W=1" for index, device in enumerate(devices)]
+    deck = ("length bound\n" + f'.lib "{kit.kit_root() / "sky130.lib.spice"}" tt\n' + "\n".join(lines) + "\n" +
+            "".join(f"Vd{index} d{index} 0 0.9\n" for index in range(len(devices))) +
+            "Vg g 0 0.9\n.control\nop\nprint i(vd0) i(vd1)\n.endc\n.end\n")
+    kit.ngspice(tmp_path / "inside", "bound", deck)
+    with pytest.raises(SizingError, match="ngspice failed"):
+        kit.ngspice(tmp_path / "outside", "bound", deck.replace(f"L={bound} ", "L=20.5 "))
+
+
+RECORD = ROOT / "doc" / "studies" / "cascode_mirror" / "mismatch_200_schematic.txt"
+
+
+def test_pelgrom_against_the_monte_carlo_record(tmp_path):
+    values = design()
+    text = RECORD.read_text()
+    # the record must belong to the cells that the sizing gives now
+    for mirror, cell in (("n", "trevet_mirror_n_col"), ("p", "trevet_mirror_p_col")):
+        words = " ".join(f"{key} {value}" for key, value in column.mirror_parameters(values, mirror).items())
+        assert f"# {cell} {words}" in text, f"{RECORD.name} is not a run of the present {cell}"
+    steps = f"cg_step_n={values['mirror_n_cascode_step']:g} cg_step_p={values['mirror_p_cascode_step']:g}"
+    assert steps in text, f"{RECORD.name} is not a run with the present CG steps"
+    sigmas = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[1] == "sigma":
+            sigmas[fields[0]] = float(fields[2])
+    assert set(sigmas) == {"ratio_pct", "ratio_p_pct"}, text
+
+    point = (27.0, 1.25 / 100e3)
+    figures = {"points": [point], "mirrors": {}, "sigma": {}}
+    for mirror in column.MIRRORS:
+        parameters = column.mirror_parameters(values, mirror)
+        figures["mirrors"][mirror] = kit.mirror_points(tmp_path / mirror, parameters,
+                                                       values[f"mirror_{mirror}_cascode_step"], [point],
+                                                       values["vdd_nominal"], values["vcm"])
+        figures["sigma"][mirror] = kit.threshold_sigma(parameters["device"], float(parameters["w"]) / 2,
+                                                       float(parameters["l"]))
+    for mirror, figure_name in (("n", "ratio_pct"), ("p", "ratio_p_pct")):
+        # 200 samples leave about 5 % of standard error on the sigma
+        assert column.mirror_mismatch(figures, mirror, point) == pytest.approx(sigmas[figure_name], rel=0.15)
+
+
+@pytest.mark.parametrize("bench", ["cascode_mirror.sp", "cascode_mirror_mc.sp"])
+def test_benches_bias_the_cascodes_as_the_sizing(bench):
+    values = design()
+    text = (ROOT / "bench" / bench).read_text()
+    steps = f".param cg_step_n={values['mirror_n_cascode_step']:g} cg_step_p={values['mirror_p_cascode_step']:g}"
+    assert steps in text

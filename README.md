@@ -6,13 +6,15 @@ What is built so far:
 
 | Part | Where | State |
 |---|---|---|
-| Cascode current mirror generator, six cells | `layout/cascode_mirror.tcl`, `layout/cells.tcl` | DRC and LVS in sign-off |
+| Cascode current mirror generator, six cells; the column-size cells take their sizes from `sizing/column.params` | `layout/cascode_mirror.tcl`, `layout/cells.tcl` | DRC and LVS in sign-off |
 | Argument checks and drawing helpers shared by every generator | `layout/arguments.tcl`, `layout/draw.tcl` | |
 | Common-centroid nfet pair generator, four cells | `layout/pair.tcl`, `layout/cells.tcl` | DRC and LVS in sign-off, offset row met, see `doc/pair.md` |
 | Guard rings (p+ substrate, n+ in n-well, double), tap strip, six ring cells | `layout/guard_ring.tcl` | DRC and LVS in sign-off, see `doc/guard_rings.md` |
 | Guard-ring check on the built GDS | `checks/guard_rings.py` | `make check-rings`, in `make test` |
 | Generator sweep, 16 mirror and 7 pair sizes that no cell uses | `layout/sweep.tcl` | DRC and LVS in sign-off |
-| Electro-thermal bolometer model | `model/bolometer.sp` | pytest against closed forms |
+| Electro-thermal bolometer model on the vanadium-oxide thermistor law, pixel and reference | `model/bolometer.sp` | pytest against closed forms at -40, 27 and 85 C |
+| Column sizing: the band table and the mirror sizes, with their asserts | `sizing/`, `doc/sizing.md` | `make sizing`, in `make test` |
+| Trim calibration, the four-sample cubic fit | `sizing/calibration.py` | pytest |
 | Mirror benches | `bench/cascode_mirror.sp`, `bench/cascode_mirror_mc.sp` | both mirror rows met, see `doc/cascode_mirror.md` |
 | Pair offset bench | `bench/pair_mc.sp` | pair_offset row met |
 | Design review table | `doc/design_review.rst` | |
@@ -23,10 +25,12 @@ Everything else in the plan is still open and listed in `signoff/pending`.
 
 ```
 make        # every layout and netlist into build/
-make test   # unit tests, the guard-ring check, then sign-off of every configuration
+make test   # the sizing, unit tests, the guard-ring check, then sign-off of every configuration
 ```
 
 CI runs `.ci/run`, which installs what is missing and then runs `make test`.
+
+`make sizing` reruns the sizing from `sizing/design.params` and the kit's models (about half a minute), fails on any missed assert, and fails when its outputs differ from the committed `sizing/column.params` and `doc/sizing.md`. After a change of the design file or the scripts, `make sizing-update` writes both; the layout's column-size mirrors read the first.
 
 `make` fails on any error that Magic reports while drawing, and leaves no GDS behind for a run that failed. The build's log check is described in `doc/cascode_mirror.md`.
 
@@ -55,6 +59,7 @@ The specification's limits are the locked files `signoff/primitives.limits.toml`
 |---|---|
 | `layout/` | Magic Tcl: one file a primitive, the shared checks, drawing helpers and guard ring, the list of cells and the sweep, the build, its log check and the netlist script |
 | `model/` | bolometer subcircuits for ngspice |
+| `sizing/` | the sizing scripts, their input `design.params` and their output `column.params` |
 | `bench/` | ngspice decks for sign-off |
 | `checks/` | our own layout checks on the built GDS |
 | `signoff/` | configurations, locked limits, `pending` |

@@ -21,7 +21,7 @@ Every port is labelled on metal in the top cell: IN, OUT, G and CG on metal2 bus
 | Argument | Meaning | Default | Accepted |
 |---|---|---|---|
 | device | nfet_01v8, nfet_01v8_lvt, pfet_01v8 or pfet_01v8_lvt | nfet_01v8 | |
-| w, l | unit width and length of the main devices, in um | 5, 10 | w/2 at least 0.42 and on the 0.005 um grid; l from the device minimum to 100 |
+| w, l | unit width and length of the main devices, in um | 5, 10 | w/2 at least 0.42 and on the 0.005 um grid; l from the device minimum to 20 |
 | wc, lc | unit width and length of the cascodes | 5, 1 | as w and l |
 | nin | units in the input leg | 2 | 1 to 1000 |
 | ratio | output units over input units, an integer | 1 | 1 to 1000 |
@@ -29,7 +29,7 @@ Every port is labelled on metal in the top cell: IN, OUT, G and CG on metal2 bus
 | dummies | dummy fingers at each end of the main row | 1 | 1 to 8 |
 | ring | guard ring width, in um | 0.41 | 0.41 to 2.5, on the grid |
 
-The device minimum length is 0.15 um, or 0.35 um for pfet_01v8_lvt. A unit is two fingers of w/2 that share one drain, so a unit is exactly a device of width w and the main row alternates source and drain without breaks. The main row holds the input units (A) and output units (B) in the chosen order, with dummies at both ends whose gates and diffusions sit on the rail. A common-centroid row is a palindrome, so A and B have the same centroid. It needs an even count of A or of B, so 1:1 with one unit each must use `id`.
+The device minimum length is 0.15 um, or 0.35 um for pfet_01v8_lvt. The kit's model bins end at 20.2 um, so a longer gate would draw and pass LVS but never simulate, and the check refuses it. A unit is two fingers of w/2 that share one drain, so a unit is exactly a device of width w and the main row alternates source and drain without breaks. The main row holds the input units (A) and output units (B) in the chosen order, with dummies at both ends whose gates and diffusions sit on the rail. A common-centroid row is a palindrome, so A and B have the same centroid. It needs an even count of A or of B, so 1:1 with one unit each must use `id`.
 
 Each main unit has its own cascode unit on a diffusion island right above it. A tap strip runs between the two rows, contacted along its whole length and joined to the ring at both ends, so no diffusion of a tall row is far from a tap. The main drain reaches the island's two sources on a metal1 link that crosses the strip, because the strip's li fills the gap between the rows. Where a cascode island is wider than its main unit (a short main device), the main row's source and drain regions widen until the islands fit, in steps of 0.01 um so that every region centre stays on the grid. The G and CG poly bars run along the rows with a contact at every unit, and the sources reach the ring on metal1 straps. The ring is p+ to substrate for NMOS and n+ in the n-well for PMOS.
 
@@ -58,8 +58,8 @@ The cells that `make` builds are listed in `layout/cells.tcl`.
 
 | Cell | Device | Unit w/l | Cascode wc/lc | Units in/out | Area (um2) | Use |
 |---|---|---|---|---|---|---|
-| trevet_mirror_n_col | nfet_01v8 | 5/10 | 20/1 | 2/2 | 1931 | mirrors A and B |
-| trevet_mirror_p_col | pfet_01v8_lvt | 25/10 | 25/1 | 2/2 | 3260 | mirror C |
+| trevet_mirror_n_col | nfet_01v8_lvt | 10/20 | 20/1 | 2/2 | 4280 | mirrors A and B |
+| trevet_mirror_p_col | pfet_01v8_lvt | 25/20 | 25/1 | 2/2 | 6357 | mirror C |
 | trevet_mirror_n_small | nfet_01v8 | 1/1 | 8/0.5 | 1/2 | 130 | small size |
 | trevet_mirror_n_large | nfet_01v8 | 10/10 | 20/1 | 4/4 | 3911 | large size |
 | trevet_mirror_p_small | pfet_01v8 | 2/1 | 8/0.3 | 1/2 | 139 | small size, standard threshold |
@@ -71,9 +71,9 @@ The areas are signoff's, ring included, from `signoff run signoff/primitives.tom
 
 ## Sizing
 
-The main devices follow the plan's mismatch budget. Mirrors A and B use 100 um2 of nfet gate per leg. Mirror C uses 500 um2 of pfet_01v8_lvt gate per leg, more than the plan's 350 um2 (see Results). The cascodes are wide and short, so that their overdrive is small and the NMOS output can go down to 0.5 V with the main device still saturated. With wc 5, `bench/cascode_mirror.sp` on the schematic netlist at ss_hot_high gave 0.234 % for n_col, so wc is 20 (0.068 % in the same run). Mismatch comes from the main devices, and the cascode size hardly moves it.
+The column-size cells take their sizes from `sizing/column.params`, which the column sizing writes (`doc/sizing.md`). The noise sets them. At every edge of the column's temperature bands the mirrors' flicker noise over the read's window must fit the sizing's 3.2 mV, and that needs the longest gate that the kit's models allow, 20 um, and the nfet_01v8_lvt, whose flicker is lower than the nfet_01v8's. How the sizes were chosen is in `doc/studies/sizing/README.md`. Mirrors A and B use 400 um2 of gate a leg at W/L = 1, which keeps the main device's saturation voltage where the earlier 10/10 nfet_01v8 had it, and mirror C 1000 um2 a leg at W/L = 2.5. Mismatch follows with room to spare. The cascodes are wide and short, so that their overdrive is small.
 
-The benches bias CG a fixed step from G: V(CG) = V(G) + 0.18 V for NMOS and V(G) - 0.3 V for PMOS. Both gates move with the threshold, so the main drain keeps its margin from cold to hot, and a level shifter off the gate line can give the same step in the column. The input is held at VCM by a stand-in amplifier of gain 1e5 whose output is clamped between the rails.
+The benches bias CG a fixed step from G: V(CG) = V(G) + 0.14 V for NMOS and V(G) - 0.2 V for PMOS. Both gates move with the threshold, so the drains keep their margins from cold to hot, and a level shifter off the gate line can give the same step in the column. The steps split the headroom between the main device and its cascode at the window's worst end, 0.5 V at OUT for NMOS and 0.9 V for PMOS. `doc/studies/cascode_mirror/margin.sp` (schematic) puts the NMOS cascode 39.6 mV and the main device 50.8 mV above their saturation voltages at ss_hot_high, and 39.2 and 56.4 mV at ff_hot_low (1.62 V, ff, 85 C). `margin_p.sp` puts the PMOS cascode 53.3 mV and the main device 103.6 mV above theirs at ff_hot_low, its worst corner. The input is held at VCM by a stand-in amplifier of gain 1e5 whose output is clamped between the rails.
 
 ## Results
 
@@ -81,24 +81,24 @@ These figures come from `signoff run signoff/primitives.toml` on the extracted l
 
 | Corner | n_col ratio error (%) | p_col ratio error (%) |
 |---|---|---|
-| tt_nom | 0.027 | 0.011 |
-| ss_cold_low | 0.015 | 0.012 |
-| ff_hot_low | 0.060 | 0.022 |
-| ss_hot_high | 0.068 | 0.011 |
-| ff_cold_high | 0.016 | 0.009 |
+| tt_nom | 0.045 | 0.020 |
+| ss_cold_low | 0.040 | 0.021 |
+| ff_hot_low | 0.066 | 0.055 |
+| ss_hot_high | 0.070 | 0.021 |
+| ff_cold_high | 0.038 | 0.015 |
 
 | Mismatch, tt_nom, 30 samples | sigma (%) | Limit (%) |
 |---|---|---|
-| n_col (row mirror_mismatch) | 0.328 | 0.5 |
-| p_col (row mirror_mismatch_p) | 0.373 | 0.5 |
+| n_col (row mirror_mismatch) | 0.236 | 0.5 |
+| p_col (row mirror_mismatch_p) | 0.131 | 0.5 |
 
-A sigma from 30 samples carries about 13 % of standard error, so the bench was also run over seeds 1 to 300 on the extracted cells with `doc/studies/mismatch_seeds.tcl`, after `signoff extract signoff/primitives.toml trevet_mirror_n_col trevet_mirror_p_col`. Its seeds 1 to 30 repeat signoff's figures to every digit.
+A sigma from 30 samples carries about 13 % of standard error, so the bench also ran over seeds 1 to 200 with `doc/studies/mismatch_seeds.tcl`, on the extracted cells after `signoff extract signoff/primitives.toml trevet_mirror_n_col trevet_mirror_p_col` and on the schematic netlists. The study's output is kept in `doc/studies/cascode_mirror/mismatch_200_extracted.txt` and `mismatch_200_schematic.txt`. The sizing's Pelgrom estimate, from the kit's threshold mismatch and the simulated sensitivity of the ratio, agrees with the schematic figures, and `tests/test_sizing.py` holds it to 15 % of them.
 
-| Cells, extracted | n_col sigma (%) | p_col sigma (%) | p_col, blocks of 30 seeds (%) |
-|---|---|---|---|
-| mirror C 25/7, drawn before the tap strip | 0.301 | 0.443 | 0.364 to 0.570 |
-| mirror C 25/10, as now | 0.297 | 0.345 | 0.291 to 0.395 |
+| Cell | Extracted, 200 seeds (%) | Blocks of 30 seeds (%) | Schematic, 200 seeds (%) | Pelgrom estimate (%) |
+|---|---|---|---|---|
+| n_col | 0.232 | 0.203 to 0.254 | 0.224 | 0.233 |
+| p_col | 0.162 | 0.131 to 0.182 | 0.167 | 0.166 |
 
-At 25/7 mirror C sat too close to its limit: one block of 30 seeds in ten read over 0.5 %, and the row's own 0.364 % was a lucky block. Redrawing the cells with the tap strip changed the order of the extracted devices, and with it each seed's draws, and the row then read 0.5002 %, just over its limit. The longer device brings the 300-seed figure to 0.345 %, close to the 0.371 % that scaling 0.443 % by the square root of the gate area predicts. On the schematic netlists the same study gives 0.287 % for n_col and 0.301 % for p_col. The extracted p_col reads higher than its schematic by about two standard errors of the 300-seed figures, and the reason was not looked into.
+The earlier cells (nfet_01v8 5/10 and pfet_01v8_lvt 25/10, two units a leg) read 0.297 % and 0.345 % over 300 extracted seeds. They met the mismatch rows but not the noise.
 
-The worst ratio error is at the NMOS output's low end when hot. There `doc/studies/cascode_mirror/margin.sp` (schematic, OUT at 0.5 V) puts the output cascode only 13 mV above its saturation voltage at ss_hot_high and 21 mV at ff_hot_low (1.62 V, ff, 85 C), with the main device 61 to 62 mV above its own. `tests/test_mirror_bench.py` compares the bench's figures at tt with a second simulation that reads the cascode currents at the window's ends and for one seeded mismatch sample, and runs the bench's measurement on behavioural stand-ins of known error.
+The worst ratio error is at the NMOS output's low end when hot, where the cascode's margin is smallest. `tests/test_mirror_bench.py` compares the bench's figures at tt with a second simulation that reads the cascode currents at the window's ends and for one seeded mismatch sample, and runs the bench's measurement on behavioural stand-ins of known error.

@@ -21,7 +21,7 @@ GA, GB, DA, DB and S are labelled on metal2 buses along the first row, VSS and V
 | Argument | Meaning | Default | Accepted |
 |---|---|---|---|
 | device | nfet_01v8 or nfet_01v8_lvt | nfet_01v8_lvt | |
-| w, l | unit width and length, in um | 4, 2 | w/2 at least 0.42 and on the 0.005 um grid; l from 0.15 to 100 |
+| w, l | unit width and length, in um | 4, 2 | w/2 at least 0.42 and on the 0.005 um grid; l from 0.15 to 20, where the kit's model bins end |
 | units | units a side | 2 | an even number, 2 to 1000 |
 | pattern | abba (one row) or cross (two rows) | abba | |
 | dummies | dummy fingers at each end of every row | 1 | 1 to 8 |
