@@ -223,7 +223,7 @@ row below carries a rule that the part must meet when it is built.
        and the supply about 113 uA against 100 uA, and the uncancelled read
        swings 766 mV.
      - The bolometer model follows the thermistor law at the simulator's
-       temperature, so no bench sets R0 by hand: 561 kOhm at -40 C and
+       temperature, so a bench no longer sets R0 for its corner: 561 kOhm at -40 C and
        37.8 kOhm at 85 C for 100 kOhm at 27 C, with the thermal node as the
        rise above the substrate. The column works in four temperature bands,
        which set VDET, C_int and the ramp's coarse scale.

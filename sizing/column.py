@@ -33,7 +33,7 @@ LIMITS = {
 SCHEMA = {
     "bolometer_r0": "number", "bolometer_b": "number", "bolometer_t0": "number",
     "bolometer_heat_capacity": "number", "bolometer_conductance": "number",
-    "vcm": "number", "vdd_low": "number", "vdd_nominal": "number", "output_room": "number",
+    "vcm": "number", "vdd_low": "number", "vdd_nominal": "number", "integrator_headroom": "number",
     "temperature_low": "number", "temperature_high": "number",
     "design_temperature": "number", "design_bias": "number",
     "mim_unit_w": "number", "mim_unit_l": "number",
@@ -81,7 +81,8 @@ class Check:
 
 def load_design(path):
     design = params.read(path, SCHEMA)
-    for name in ("bolometer_r0", "bolometer_t0", "bolometer_heat_capacity", "bolometer_conductance", "vcm", "vdd_low", "vdd_nominal", "output_room", "mim_unit_w", "mim_unit_l",
+    for name in ("bolometer_r0", "bolometer_t0", "bolometer_heat_capacity", "bolometer_conductance",
+                 "vcm", "vdd_low", "vdd_nominal", "integrator_headroom", "mim_unit_w", "mim_unit_l",
                  "c0", "ramp_swing", "copy_leg_ratio", "design_bias"):
         if design[name] <= 0:
             raise SizingError(f"{path.name}: {name} must be positive: {design[name]}")
@@ -117,6 +118,11 @@ def bands_of(design):
 def timing(design):
     """Bias edge, reset end and output sample of the read, in seconds."""
     return calibration.BIAS_TIME, calibration.RESET_END, calibration.OUTPUT_TIME
+
+
+def output_room(design):
+    """How far VOUT can rise above VCM at the lowest supply."""
+    return design["vdd_low"] - design["vcm"] - design["integrator_headroom"]
 
 
 def pixel_of(design):
@@ -242,7 +248,7 @@ def size_band(design, figures, band):
             Check("responsivity", where, responsivity, LIMITS["responsivity"], "min"),
             Check("supply", where, supply, LIMITS["supply"], "max"),
             Check("noise", where, noise, LIMITS["noise"], "max"),
-            Check("swing", where, swing, design["output_room"], "max"),
+            Check("swing", where, swing, output_room(design), "max"),
         ]
     return checks
 
@@ -364,6 +370,10 @@ def report(design, result, figures):
                          f"{edge['noise_p'] * 1e3:.3f} | {edge['noise_c0'] * 1e3:.3f} | "
                          f"{edge['noise_cint'] * 1e3:.3f} | {edge['noise'] * 1e3:.3f} | {edge['swing'] * 1e3:.1f} |")
     lines += [
+        "",
+        f"The uncancelled swing is VOUT's rise from the self-heating alone, from the end of the reset to "
+        f"the sample, against {output_room(design):.2f} V of room above VCM at {design['vdd_low']:g} V, which "
+        f"leaves {design['integrator_headroom']:g} V at the integrator's output until it is designed.",
         "",
         f"The C0 term takes C0 = {design['c0'] * 1e12:g} pF, the low end of its range and the worst for kT/C, "
         f"at its low MiM corner, and the ramp swing of {design['ramp_swing'] * 1e3:g} mV at the sample that the "

@@ -171,6 +171,8 @@ def mirror_points(folder, parameters, cascode_step, points, vdd, vcm, frequency=
             "Hout hout 0 Vout 1\n"
             f".nodeset v(in)={vcm}\n"
             ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+    for stale in folder.glob("spectrum_*.txt"):
+        stale.unlink()
     log = ngspice(folder, "mirror", deck)
 
     results = []

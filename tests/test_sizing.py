@@ -248,7 +248,7 @@ def test_swing_limit(side, passes):
     values = design()
     figures = synthetic(values)
     check = verdict(values, figures, "swing")
-    values["output_room"] = check.value * (1 + side)
+    values["integrator_headroom"] = values["vdd_low"] - values["vcm"] - check.value * (1 + side)
     assert verdict(values, figures, "swing").passed is passes
 
 

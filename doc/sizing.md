@@ -29,6 +29,8 @@ Noise and swing are taken with C_int at its low MiM corner, the responsivity at 
 | hot 40 C | 77.9 | -0.0184 | 58.7 | 1.226 | 0.510 | 0.174 | 0.029 | 1.815 | 54.8 |
 | hot 85 C | 37.8 | -0.0140 | 87.0 | 2.092 | 0.671 | 0.605 | 0.031 | 3.094 | 178.2 |
 
+The uncancelled swing is VOUT's rise from the self-heating alone, from the end of the reset to the sample, against 0.70 V of room above VCM at 1.62 V, which leaves 0.22 V at the integrator's output until it is designed.
+
 The C0 term takes C0 = 1 pF, the low end of its range and the worst for kT/C, at its low MiM corner, and the ramp swing of 40 mV at the sample that the plan aims for, until the ramp sizing sets both. M17's g_ds then follows from the ramp condition, g_ds = slope x t_ramp / swing, with t_ramp from the bias edge to the sample.
 
 ## Mirrors

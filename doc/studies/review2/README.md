@@ -83,4 +83,4 @@ A `.noise` run gives a spectrum about one operating point, so it has no term for
 
 ## After the thermistor law
 
-The bolometer model has since moved to the thermistor law R0 exp(B (1/T - 1/T0)), evaluated at the simulator's temperature plus the pixel's heating. Both bolometer decks above still run at 27 C and scale R0 by hand, so their frozen currents and loop gains are unchanged, and only the heating moves, because the TCR now falls as the pixel warms. Rerun on the new model, `corner_r0.sp` gives 74.0 mV of self-heating at 100 kOhm (74.2 mV above), 1.684 mV/nW, and 759 mV at 31.35 kOhm (766 mV). `trim_null.sp` gives 73.5 to 74.4 mV uncancelled. The second-difference null keeps its codes (12, 12 and 13), but the frozen-read search now picks code 12 at +0.8 %, one code from the second difference, which leaves 1.10 mV against 0.70 mV. The "cold" and "hot" rows of `corner_r0.sp` still use -0.02 1/K, and the model now gives -0.033 and -0.014 1/K at -40 and 85 C, so `doc/sizing.md` holds the corner figures that count.
+The bolometer model has since moved to the thermistor law R0 exp(B (1/T - 1/T0)), evaluated at the simulator's temperature plus the pixel's heating. Both bolometer decks above still run at 27 C and set R0 for each corner in the netlist, so their frozen currents and loop gains are unchanged, and only the heating moves, because the TCR now falls as the pixel warms. Rerun on the new model, `corner_r0.sp` gives 74.0 mV of self-heating at 100 kOhm (74.2 mV above), 1.684 mV/nW, and 759 mV at 31.35 kOhm (766 mV). `trim_null.sp` gives 73.5 to 74.4 mV uncancelled. The second-difference null keeps its codes (12, 12 and 13), but the frozen-read search now picks code 12 at +0.8 %, one code from the second difference, which leaves 1.10 mV against 0.70 mV. The "cold" and "hot" rows of `corner_r0.sp` still use -0.02 1/K, and the model now gives -0.033 and -0.014 1/K at -40 and 85 C, so `doc/sizing.md` holds the corner figures that count.
