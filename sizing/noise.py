@@ -36,8 +36,8 @@ def window_rms(frequencies, densities, window, capacitance):
 
     # The window's sin^2 ripples every 1/window, so it is followed on a linear grid
     # up to 50/window and taken at its mean of 1/2 above.
-    knee = min(0.1 / window, high)
-    ripple_end = min(50 / window, high)
+    knee = min(max(0.1 / window, low), high)
+    ripple_end = min(max(50 / window, knee), high)
     total = 0.0
 
     def weight(frequency):

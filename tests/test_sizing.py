@@ -162,6 +162,29 @@ def test_uncancelled_swing_against_the_linear_ramp():
     assert swing > by_hand
 
 
+@pytest.mark.parametrize("celsius", [-40, 27, 85])
+def test_uncancelled_swing_against_the_bolometer_model(tmp_path, celsius):
+    # the sizing's own copy of the thermistor law against model/bolometer.sp in ngspice
+    resistance = pixel().resistance(celsius)
+    deck = ("uncancelled swing\n"
+            f'.include "{ROOT / "model" / "bolometer.sp"}"\n'
+            f".temp {celsius}\n"
+            "Vbias bias 0 pwl(0 0 0.55u 0 0.551u 1.25)\n"
+            "Vheated bias heated 0\nXheated heated 0 trevet_bolometer R0=100k\n"
+            "Vfrozen bias frozen 0\nXfrozen frozen 0 trevet_bolometer R0=100k FREEZE=1\n"
+            ".control\ntran 5n 9.6u\n"
+            "let extra = i(vheated) - i(vfrozen)\n"
+            "meas tran charge integ extra from=1.5u to=9.5u\n"
+            "meas tran frozen find i(vfrozen) at=5u\n"
+            "print charge\n"
+            ".endc\n.end\n")
+    log = kit.ngspice(tmp_path, "swing", deck)
+    charge = kit.one_value(log, "charge", "swing")
+    assert kit.one_value(log, "frozen", "swing") == pytest.approx(1.25 / resistance, rel=1e-4)
+    swing = pixel().uncancelled(celsius, 1.25, 0.55e-6, 1.5e-6, 9.5e-6, 5e-12)
+    assert swing == pytest.approx(charge / 5e-12, rel=5e-3)
+
+
 def test_supply_estimate_at_27_c():
     values = design()
     figures = synthetic(values)
@@ -184,6 +207,18 @@ def test_white_noise_window():
     rms = window_rms([1.0, 1e3, 1e8], [density] * 3, WINDOW, 5e-12)
     assert rms == pytest.approx(math.sqrt(density * WINDOW / 2) / 5e-12, rel=2e-3)
     assert window_rms([1.0, 1e8], [density] * 2, WINDOW, 2.5e-12) == pytest.approx(2 * rms, rel=1e-9)
+
+
+def test_window_stays_inside_the_spectrum():
+    # a spectrum that starts above 0.1/T must not be extended below its first point
+    density = 4e-24
+    rms = window_rms([1e5, 1e8], [density, density], WINDOW, 5e-12)
+    total, steps = 0.0, 200000
+    for k in range(steps):
+        f = 1e5 + (2e7 - 1e5) * (k + 0.5) / steps
+        total += density * (math.sin(math.pi * f * WINDOW) / (math.pi * f)) ** 2 * (2e7 - 1e5) / steps
+    total += density / (2 * math.pi ** 2) * (1 / 2e7 - 1 / 1e8)
+    assert rms == pytest.approx(math.sqrt(total) / 5e-12, rel=5e-3)
 
 
 def test_flicker_noise_window_against_a_finer_sum():
