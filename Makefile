@@ -6,7 +6,13 @@ PDK ?= sky130A
 export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 BUILD := build
-PYTHON ?= python3
+
+# Every Python step runs in a project environment under build/, because the
+# distribution's own python3 refuses a global pip install (PEP 668). The
+# environment sees the system's packages, which hold the klayout module.
+SYSTEM_PYTHON ?= python3
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
 
 LAYOUT_SOURCES := $(wildcard layout/*.tcl) sizing/column.params
 CELLS := $(shell tclsh layout/list_cells.tcl)
@@ -20,7 +26,7 @@ SPICE := $(CELLS:%=$(BUILD)/spice/%.spice)
 # every cell but the ring cells, whose probe device is no matched structure
 RING_CHECKED := $(filter-out $(BUILD)/gds/trevet_ring_%,$(GDS))
 
-.PHONY: all layout netlists test unit sizing sizing-run sizing-update check-rings signoff clean
+.PHONY: all layout netlists venv test unit sizing sizing-run sizing-update check-rings signoff clean
 
 all: layout netlists
 
@@ -41,11 +47,19 @@ $(BUILD)/spice/%.spice: $(LAYOUT_SOURCES)
 
 test: all sizing unit check-rings signoff
 
+venv: $(VENV)/.stamp
+
+$(VENV)/.stamp: requirements.txt
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-input -r requirements.txt
+	touch $@
+
 # The sizing's outputs are committed, since the layout reads sizing/column.params;
 # a run whose outputs differ from them fails.
 SIZING_WORKERS ?= 2
 
-sizing-run:
+sizing-run: venv
 	$(PYTHON) -m sizing.column --out $(BUILD)/sizing --workers $(SIZING_WORKERS)
 
 sizing: sizing-run
@@ -58,10 +72,10 @@ sizing-update: sizing-run
 	cp $(BUILD)/sizing/column.params sizing/column.params
 	cp $(BUILD)/sizing/sizing.md doc/sizing.md
 
-unit:
+unit: venv
 	$(PYTHON) -m pytest -q tests
 
-check-rings: layout
+check-rings: layout venv
 	$(PYTHON) checks/guard_rings.py $(RING_CHECKED)
 
 signoff: all
