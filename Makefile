@@ -37,9 +37,9 @@ netlists: $(SPICE)
 $(BUILD)/gds/.stamp: $(LAYOUT_SOURCES)
 	rm -f $@
 	mkdir -p $(BUILD)/gds
-	TREVET_OUT=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > $(BUILD)/layout.log 2>&1 < /dev/null || (cat $(BUILD)/layout.log; exit 1)
+	TREVET_OUT=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > $(BUILD)/layout.log 2>&1 < /dev/null || (cat $(BUILD)/layout.log; rm -f $(GDS) $(MAG); exit 1)
 	tclsh layout/check_log.tcl $(BUILD)/layout.log || (cat $(BUILD)/layout.log; rm -f $(GDS) $(MAG); exit 1)
-	@for cell in $(CELLS); do test -s $(BUILD)/gds/$$cell.gds || { echo "missing $$cell.gds"; exit 1; }; done
+	@for cell in $(CELLS); do test -s $(BUILD)/gds/$$cell.gds || { echo "missing $$cell.gds"; rm -f $(GDS) $(MAG); exit 1; }; done
 	touch $@
 
 $(BUILD)/spice/%.spice: $(LAYOUT_SOURCES)

@@ -1,11 +1,14 @@
 # Magic batch build: draws every cell of cells.tcl and writes its GDS and .mag
 # usage: magic -dnull -noconsole -rcfile <sky130A.magicrc> build.tcl, with
-# TREVET_OUT set to the build folder and optionally TREVET_CELLS to a subset
+# TREVET_OUT set to the build folder, optionally TREVET_CELLS to a subset and
+# TREVET_CELLS_FILE to another cell list
 
 # Magic prints a Tcl error in a script and still exits 0, so every error is
 # caught here and turned into exit 1.
+set written {}
+
 proc build {} {
-    global env
+    global env written
     set here [file dirname [file normalize [info script]]]
     if {[tech name] ne "sky130A"} {
         error "trevet: Magic runs technology '[tech name]', not sky130A"
@@ -27,6 +30,11 @@ proc build {} {
     foreach {name generator parameters} $cells {
         trevet::cell_name $name
         if {$name in $names} {error "trevet: cell $name is listed twice"}
+        foreach part {check draw netlist} {
+            if {[namespace which -command trevet::${generator}_$part] eq ""} {
+                error "trevet: cell $name has no generator '$generator'"
+            }
+        }
         lappend names $name
     }
     foreach name $only {
@@ -48,6 +56,7 @@ proc build {} {
     }
 
     foreach {name generator parameters} $chosen {
+        lappend written [file join $out mag $name.mag] [file join $out gds $name.gds]
         load $name -silent
         select top cell
         erase *
@@ -70,8 +79,13 @@ proc build {} {
     puts "trevet build: [expr {[llength $chosen] / 3}] cells done"
 }
 
+# Old outputs were deleted before the first draw, so every file on the
+# written list is from this run, and a failed run keeps none of them.
 if {[catch build message]} {
     puts stderr "trevet build: $message"
+    if {[catch {file delete -- {*}$written} problem]} {
+        puts stderr "trevet build: $problem"
+    }
     puts stderr "layout build failed"
     exit 1
 }

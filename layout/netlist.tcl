@@ -1,20 +1,36 @@
 # writes each cell's SPICE subcircuit from its generator arguments
-# usage: tclsh netlist.tcl OUTDIR [CELL ...]
+# usage: tclsh netlist.tcl OUTDIR [CELL ...], with TREVET_CELLS_FILE naming
+# another cell list, as for the build
 set here [file dirname [file normalize [info script]]]
 source [file join $here trevet.tcl]
-source [file join $here cells.tcl]
+if {[info exists env(TREVET_CELLS_FILE)]} {
+    source $env(TREVET_CELLS_FILE)
+} else {
+    source [file join $here cells.tcl]
+}
 
 lassign $argv out
 set only [lrange $argv 1 end]
-file mkdir $out
+
+# whole list first, so that a bad cell stops the run before any file is written
 set names {}
-foreach {name generator parameters} $trevet_cells {lappend names $name}
+foreach {name generator parameters} $trevet_cells {
+    foreach part {check draw netlist} {
+        if {[namespace which -command trevet::${generator}_$part] eq ""} {
+            puts stderr "trevet: cell $name has no generator '$generator'"
+            exit 1
+        }
+    }
+    lappend names $name
+}
 foreach name $only {
     if {$name ni $names} {
         puts stderr "trevet: no cell '$name' in the cell list"
         exit 1
     }
 }
+
+file mkdir $out
 foreach {name generator parameters} $trevet_cells {
     if {$only ne {} && $name ni $only} continue
     set path [file join $out $name.spice]

@@ -20,11 +20,17 @@ def tool(name):
     return path
 
 
-def magic_build(folder, cells, only=None):
+def cell_list(folder, cells, generators=""):
+    listing = folder / "cells.tcl"
+    listing.write_text(generators + "set trevet_cells {\n"
+                       + "".join(f"    {{{n}}} {{{g}}} {{{p}}}\n" for n, g, p in cells) + "}\n")
+    return listing
+
+
+def magic_build(folder, cells, only=None, generators=""):
     """Builds the cells of a list written here; returns the result and the files written."""
     assert MAGICRC.is_file(), f"missing {MAGICRC}"
-    listing = folder / "cells.tcl"
-    listing.write_text("set trevet_cells {\n" + "".join(f"    {{{n}}} {g} {{{p}}}\n" for n, g, p in cells) + "}\n")
+    listing = cell_list(folder, cells, generators)
     environment = dict(os.environ, TREVET_OUT=str(folder / "out"), TREVET_CELLS_FILE=str(listing))
     environment.pop("TREVET_CELLS", None)
     if only is not None:
@@ -70,6 +76,43 @@ def test_build_removes_old_outputs(tmp_path):
     assert written(tmp_path) == ["out/gds/other_cell.gds"]
 
 
+# A mirror whose draw fails once the whole cell is drawn. Its check is the
+# mirror's own, so the build cannot refuse it before drawing.
+BROKEN = """
+proc trevet::broken_defaults {} {trevet::cascode_mirror_defaults}
+proc trevet::broken_check {parameters} {trevet::cascode_mirror_check $parameters}
+proc trevet::broken_netlist {name parameters} {trevet::cascode_mirror_netlist $name $parameters}
+proc trevet::broken_draw {parameters} {
+    trevet::cascode_mirror_draw $parameters
+    error "planted draw error"
+}
+"""
+
+
+def test_build_removes_its_cells_after_a_failed_draw(tmp_path):
+    (tmp_path / "out" / "gds").mkdir(parents=True)
+    (tmp_path / "out" / "gds" / "other_cell.gds").write_text("not ours\n")
+    cells = [("first_mirror", "cascode_mirror", GOOD), ("second_mirror", "cascode_mirror", GOOD),
+             ("broken_mirror", "broken", GOOD)]
+    result = magic_build(tmp_path, cells, generators=BROKEN)
+    assert result.returncode != 0
+    assert "broken_mirror: draw failed: planted draw error" in result.stderr, result.stderr
+    assert "trevet build: second_mirror written" in result.stdout, result.stdout
+    assert written(tmp_path) == ["out/gds/other_cell.gds"]
+
+
+@pytest.mark.parametrize("generator", ["no_such_generator", "cascode", "pa*", "half"])
+def test_build_refuses_an_unknown_generator(tmp_path, generator):
+    # half has a check and a netlist but no draw; pa* must not match pair as a pattern
+    half = "proc trevet::half_check {parameters} {}\nproc trevet::half_netlist {name parameters} {}\n"
+    cells = [("good_mirror", "cascode_mirror", GOOD), ("odd_mirror", generator, GOOD)]
+    result = magic_build(tmp_path, cells, generators=half)
+    assert result.returncode != 0
+    assert f"trevet: cell odd_mirror has no generator '{generator}'" in result.stderr, result.stderr
+    assert "invalid command name" not in result.stderr
+    assert written(tmp_path) == []
+
+
 def test_build_of_any_cell_name(tmp_path):
     # no name pattern is assumed: the log check reads every line instead
     result = magic_build(tmp_path, [("plain_mirror", "cascode_mirror", GOOD)])
@@ -98,9 +141,13 @@ def test_build_of_an_unknown_subset_fails(tmp_path):
 
 # the netlist script
 
-def netlist(folder, *cells):
+def netlist(folder, *cells, listing=None):
+    environment = dict(os.environ)
+    environment.pop("TREVET_CELLS_FILE", None)
+    if listing is not None:
+        environment["TREVET_CELLS_FILE"] = str(listing)
     return subprocess.run([tool("tclsh"), str(ROOT / "layout" / "netlist.tcl"), str(folder), *cells],
-                          capture_output=True, text=True, timeout=60)
+                          env=environment, capture_output=True, text=True, timeout=60)
 
 
 def test_netlist_of_an_unknown_cell_fails(tmp_path):
@@ -117,6 +164,62 @@ def test_netlist_replaces_an_old_file(tmp_path):
     text = (tmp_path / "trevet_mirror_n_col.spice").read_text()
     assert text.startswith("* trevet cascode mirror") and ".ends trevet_mirror_n_col" in text
     assert sorted(p.name for p in tmp_path.iterdir()) == ["trevet_mirror_n_col.spice"]
+
+
+@pytest.mark.parametrize("cells", [(), ("only_here_mirror",)])
+def test_netlist_reads_the_cell_list_of_the_build(tmp_path, cells):
+    listing = cell_list(tmp_path, [("only_here_mirror", "cascode_mirror", GOOD)])
+    result = netlist(tmp_path / "spice", *cells, listing=listing)
+    assert result.returncode == 0, result.stderr
+    assert sorted(p.name for p in (tmp_path / "spice").iterdir()) == ["only_here_mirror.spice"]
+    assert ".ends only_here_mirror" in (tmp_path / "spice" / "only_here_mirror.spice").read_text()
+
+
+def test_netlist_of_a_cell_outside_the_list_file_fails(tmp_path):
+    listing = cell_list(tmp_path, [("only_here_mirror", "cascode_mirror", GOOD)])
+    result = netlist(tmp_path / "spice", "trevet_mirror_n_col", listing=listing)
+    assert result.returncode != 0
+    assert "trevet: no cell 'trevet_mirror_n_col' in the cell list" in result.stderr
+    assert not (tmp_path / "spice").exists()
+
+
+@pytest.mark.parametrize("cells", [(), ("good_mirror",)])
+@pytest.mark.parametrize("generator", ["no_such_generator", "pa*"])
+def test_netlist_refuses_an_unknown_generator(tmp_path, cells, generator):
+    # the whole list is checked, even when only a good cell is asked for
+    listing = cell_list(tmp_path, [("good_mirror", "cascode_mirror", GOOD), ("odd_mirror", generator, GOOD)])
+    result = netlist(tmp_path / "spice", *cells, listing=listing)
+    assert result.returncode != 0
+    assert f"trevet: cell odd_mirror has no generator '{generator}'" in result.stderr, result.stderr
+    assert "invalid command name" not in result.stderr
+    assert not (tmp_path / "spice").exists()
+
+
+def test_missing_cell_list_file_stops_every_script(tmp_path):
+    missing = tmp_path / "none.tcl"
+    environment = dict(os.environ, TREVET_CELLS_FILE=str(missing))
+    listed = subprocess.run([tool("tclsh"), str(ROOT / "layout" / "list_cells.tcl")], env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert listed.returncode != 0 and listed.stdout == ""
+    result = netlist(tmp_path / "spice", listing=missing)
+    assert result.returncode != 0
+    assert not (tmp_path / "spice").exists()
+    environment["TREVET_OUT"] = str(tmp_path / "out")
+    built = subprocess.run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(MAGICRC),
+                            str(ROOT / "layout" / "build.tcl")], cwd=tmp_path, env=environment,
+                           capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
+    assert built.returncode != 0
+    assert "layout build failed" in built.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_cell_names_come_from_the_list_file(tmp_path):
+    listing = cell_list(tmp_path, [("first_mirror", "cascode_mirror", GOOD), ("second_mirror", "cascode_mirror", GOOD)])
+    environment = dict(os.environ, TREVET_CELLS_FILE=str(listing))
+    result = subprocess.run([tool("tclsh"), str(ROOT / "layout" / "list_cells.tcl")], env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["first_mirror", "second_mirror"]
 
 
 # the build log check
@@ -163,11 +266,13 @@ def make_layout(tree):
                           timeout=600, stdin=subprocess.DEVNULL)
 
 
-@pytest.mark.parametrize("fault, words", [
-    ("draw_error_after_check.patch", "trevet_mirror_n_col: draw failed: planted draw error"),
-    ("draw_unknown_layer.patch", "unexpected line from Magic: Unrecognized layer: polysilicide"),
+@pytest.mark.parametrize("fault, words, drawn", [
+    ("draw_error_after_check.patch", "trevet_mirror_n_col: draw failed: planted draw error", None),
+    ("draw_error_in_last_cell.patch", "trevet_sweep_pair_07: draw failed: planted draw error",
+     "trevet build: trevet_sweep_pair_06 written"),
+    ("draw_unknown_layer.patch", "unexpected line from Magic: Unrecognized layer: polysilicide", None),
 ])
-def test_make_fails_on_a_planted_draw_fault(tmp_path, fault, words):
+def test_make_fails_on_a_planted_draw_fault(tmp_path, fault, words, drawn):
     tree = tree_copy(tmp_path / "tree")
     first = make_layout(tree)
     assert first.returncode == 0, first.stdout + first.stderr
@@ -181,6 +286,8 @@ def test_make_fails_on_a_planted_draw_fault(tmp_path, fault, words):
     second = make_layout(tree)
     assert second.returncode != 0
     assert words in second.stdout + second.stderr
+    if drawn:
+        assert drawn in second.stdout
     assert not (tree / "build" / "gds" / ".stamp").exists()
     assert list((tree / "build" / "gds").glob("*.gds")) == []
     assert list((tree / "build" / "mag").glob("*.mag")) == []

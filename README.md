@@ -28,7 +28,9 @@ make        # every layout and netlist into build/
 make test   # the sizing, unit tests, the guard-ring check, then sign-off of every configuration
 ```
 
-CI runs `.ci/run`, which installs what is missing and then runs `make test`.
+Every Python step (the sizing, pytest and the guard-ring check) runs in a project environment, `build/venv`, which `make test` creates with `python3 -m venv --system-site-packages` and fills from `requirements.txt`. The distribution's own Python refuses a global `pip install`, and the system's packages stay visible, so the klayout module that the machine provides is found. On Debian the environment needs the `python3-venv` package.
+
+CI runs `.ci/run`, which installs the missing system packages (`python3-venv` among them) and then runs `make test`.
 
 `make sizing` reruns the sizing from `sizing/design.params` and the kit's models (about half a minute), fails on any missed assert, and fails when its outputs differ from the committed `sizing/column.params` and `doc/sizing.md`. After a change of the design file or the scripts, `make sizing-update` writes both; the layout's column-size mirrors read the first.
 
@@ -43,7 +45,7 @@ CI runs `.ci/run`, which installs what is missing and then runs `make test`.
 | Netgen | through `signoff` |
 | KLayout 0.30 and its Python module | through `signoff`, and the guard-ring check |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification's rows over corners and mismatch, planted faults |
-| tclsh 8.6, GNU make, Python 3 with pytest | build and tests |
+| tclsh 8.6, GNU make, Python 3 with venv, pytest from `requirements.txt` | build and tests |
 
 The PDK is read from `$PDK_ROOT/sky130A` (default `/opt/pdk`).
 

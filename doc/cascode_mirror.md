@@ -50,7 +50,11 @@ Cell names must be a letter and then up to 63 letters, digits or underscores, wh
 
 ## Build
 
-`make` draws every cell of `layout/cells.tcl` in one Magic run (`layout/build.tcl`) and writes each netlist with `layout/netlist.tcl`. The build checks every cell before it draws any, deletes a cell's old GDS and .mag before it draws it, and turns any Tcl error into exit 1. Magic only prints a complaint for an unknown layer or a coordinate that it cannot parse, so `layout/check_log.tcl` reads the log and fails on any line that the build did not print itself. A failed check removes the GDS and .mag files of the run. DRC is left to signoff. Two planted faults guard this, as `make layout` on a patched copy: `draw_error_after_check` and `draw_unknown_layer` in `tests/faults/`, both [[fault]] entries of `signoff/primitives.toml` and both run again by `tests/test_layout_build.py`.
+`make` draws every cell of `layout/cells.tcl` in one Magic run (`layout/build.tcl`) and writes each netlist with `layout/netlist.tcl`. The build checks every cell before it draws any, deletes a cell's old GDS and .mag before it draws it, and turns any Tcl error into exit 1. A cell whose generator lacks its check, draw or netlist procedure is refused by name (`trevet: cell NAME has no generator 'GEN'`) before the build or the netlist script writes anything. Magic only prints a complaint for an unknown layer or a coordinate that it cannot parse, so `layout/check_log.tcl` reads the log and fails on any line that the build did not print itself. DRC is left to signoff.
+
+A failed run leaves no GDS or .mag behind, including those of cells drawn before the error. The build deletes every cell it has drawn before it exits 1, and the Makefile removes the GDS and .mag of every cell when Magic or the log check fails. Three planted faults guard this, as `make layout` on a patched copy. In `draw_error_after_check` the first cell fails to draw, in `draw_error_in_last_cell` the last cell fails once all the others are written, and in `draw_unknown_layer` Magic only complains in the log. All three are in `tests/faults/`, are [[fault]] entries of `signoff/primitives.toml` and are run again by `tests/test_layout_build.py`.
+
+The build, the netlist script and `layout/list_cells.tcl` read the cell list from the file that `TREVET_CELLS_FILE` names, when it is set, so the tests draw and netlist a list of their own in the same way.
 
 ## Cells
 
