@@ -1,5 +1,11 @@
 #!/usr/bin/env python3
-"""Checks that every matched MOS structure in a GDS file sits inside a closed guard ring of its own type."""
+"""Checks that every matched MOS structure in a GDS file sits inside a closed, connected guard ring of its own type.
+
+The cell is flattened and its device diffusions are split into structures: those
+held by a closed ring of their type are grouped by the innermost such ring, and
+the rest by what joins them (gates, li, metal1 and metal2). Each structure is then
+checked for its ring, the ring's connection up to metal1 and its distance.
+"""
 
 import argparse
 import math
@@ -15,9 +21,23 @@ LAYERS = {
     "psdm": (94, 20),
     "nsdm": (93, 44),
     "licon": (66, 44),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
 }
 
 RING_NAMES = {"nfet": "p+ substrate tap", "pfet": "n+ n-well tap"}
+
+# conductor, conductor, and the cut between them (None where they join by overlap)
+LINKS = (
+    ("diff", "poly", None),
+    ("diff", "li", "licon"),
+    ("poly", "li", "licon"),
+    ("li", "met1", "mcon"),
+    ("met1", "met2", "via1"),
+)
 
 # Ring geometry is worked on a grid of half a database unit, so that growing
 # the tap by half the allowed gap stays exact for a gap of an odd number of units.
@@ -26,6 +46,16 @@ SCALE = 2
 
 class InputError(Exception):
     pass
+
+
+class Structure:
+    """Device diffusions of one polarity, with the ring polygon and the holes that hold them, if any."""
+
+    def __init__(self, polarity, diffusion, ring=None, holes=None):
+        self.polarity = polarity
+        self.box = diffusion.bbox()
+        self.ring = ring
+        self.holes = holes
 
 
 def load(path):
@@ -46,23 +76,21 @@ def load(path):
 
 
 def flat_layers(layout, top):
+    scaled = db.ICplxTrans(SCALE)
     regions = {}
     for name, (layer, datatype) in LAYERS.items():
         index = layout.find_layer(layer, datatype)
-        regions[name] = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
-        regions[name].merge()
+        region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+        regions[name] = region.transformed(scaled).merged()
     return regions
 
 
-def structures(layers):
+def device_diffusions(layers):
     gates = layers["poly"] & layers["diff"]
-    found = []
-    for polarity, polarity_gates in (("nfet", gates - layers["nwell"]), ("pfet", gates & layers["nwell"])):
-        if polarity_gates.is_empty():
-            continue
-        devices = layers["diff"].interacting(polarity_gates)
-        found.append((polarity, devices.bbox()))
-    return found
+    return {
+        "nfet": layers["diff"].interacting(gates - layers["nwell"]),
+        "pfet": layers["diff"].interacting(gates & layers["nwell"]),
+    }
 
 
 def ring_tap(layers, polarity):
@@ -71,24 +99,94 @@ def ring_tap(layers, polarity):
     return layers["tap"] & layers["nsdm"] & layers["nwell"]
 
 
-def closed_rings(layers, polarity, grow):
-    """Returns the merged ring polygons, on the scaled grid, that carry a contact."""
-    scaled = db.ICplxTrans(SCALE)
-    tap = ring_tap(layers, polarity)
-    contacts = (layers["licon"] & tap).transformed(scaled)
-    grown = tap.transformed(scaled).sized(grow).merged()
-    return [polygon for polygon in grown.interacting(contacts).each_merged() if polygon.holes() > 0]
-
-
 def hull(polygon):
-    return db.Polygon(list(polygon.each_point_hull()))
+    return db.Region(db.Polygon(list(polygon.each_point_hull())))
 
 
-def inner_edge(polygon, grow):
-    edge = db.Box()
-    for index in range(polygon.holes()):
-        edge += db.Polygon(list(polygon.each_point_hole(index))).bbox()
-    return edge.enlarged(grow, grow)
+def ring_taps(layers, polarity, grow):
+    """Returns the grown tap polygons of the type that carry a contact, smallest outline first."""
+    tap = ring_tap(layers, polarity)
+    contacts = layers["licon"] & tap
+    taps = [polygon for polygon in tap.sized(grow).each_merged()
+            if not db.Region(polygon).interacting(contacts).is_empty()]
+    return sorted(taps, key=lambda polygon: hull(polygon).area())
+
+
+def ringed_structures(polarity, diffusions, taps, grow):
+    """Groups the diffusions by the innermost ring that holds them; returns them and the rest.
+
+    A tap holds a diffusion that lies inside its outline and reaches one of its
+    holes, so a plate under the devices, or one with a hole elsewhere, is no ring.
+    """
+    found = []
+    remaining = diffusions
+    for polygon in taps:
+        holes = db.Region()
+        for index in range(polygon.holes()):
+            holes += db.Region(db.Polygon(list(polygon.each_point_hole(index)))).sized(grow)
+        held = remaining.inside(hull(polygon)).interacting(holes)
+        if held.is_empty():
+            continue
+        remaining = remaining - held
+        found.append(Structure(polarity, held, polygon, holes.interacting(held)))
+    return found, remaining
+
+
+def reach(layers, seed):
+    """Returns the diffusions of seed that are joined to its first polygon."""
+    conductors = dict(layers, diff=seed)
+    reached = {name: db.Region() for name in ("poly", "li", "met1", "met2")}
+    reached["diff"] = db.Region(next(seed.each()))
+    areas = None
+    while areas != [region.area() for region in reached.values()]:
+        areas = [region.area() for region in reached.values()]
+        for first, second, cut in LINKS:
+            for source, target in ((first, second), (second, first)):
+                touching = reached[source] if cut is None else layers[cut].interacting(reached[source])
+                reached[target] = (reached[target] + conductors[target].interacting(touching)).merged()
+    return reached["diff"]
+
+
+def joined_structures(polarity, layers, diffusions):
+    """Splits diffusions with no ring into groups joined by gates, li and metal, then merges overlapping boxes."""
+    groups = []
+    remaining = diffusions
+    while not remaining.is_empty():
+        group = reach(layers, remaining)
+        remaining = remaining - group
+        groups.append(group)
+
+    # A mirror's dummy islands reach the rest only through the ring, so groups
+    # whose boxes overlap are taken as one structure.
+    merged = True
+    while merged:
+        merged = False
+        for first in range(len(groups)):
+            for second in range(first + 1, len(groups)):
+                if groups[first].bbox().overlaps(groups[second].bbox()):
+                    groups[first] += groups.pop(second)
+                    merged = True
+                    break
+            if merged:
+                break
+    return [Structure(polarity, group) for group in groups]
+
+
+def connection_fault(layers, structure):
+    """Returns why the structure's ring does not reach metal1, or None when it does."""
+    pieces = ring_tap(layers, structure.polarity).interacting(db.Region(structure.ring))
+    contacts = layers["licon"].overlapping(pieces)
+    bare = contacts.not_inside(layers["li"]).count()
+    if bare:
+        return f"{bare} of {contacts.count()} contacts have no li over them"
+
+    ring_li = layers["li"].overlapping(contacts)
+    cuts = layers["mcon"].overlapping(ring_li)
+    if cuts.is_empty():
+        return "its li carries no mcon"
+    if cuts.inside(layers["met1"]).is_empty():
+        return "no mcon on its li is under metal1"
+    return None
 
 
 def side_distances(box, edge):
@@ -100,55 +198,59 @@ def side_distances(box, edge):
     }
 
 
-def nearest_ring(rings, box, grow):
-    """Returns (side, distance) of the enclosing ring whose worst side is closest, or None."""
-    scaled_box = box.transformed(db.ICplxTrans(SCALE))
-    best = None
-    for polygon in rings:
-        if not (db.Region(scaled_box) - db.Region(hull(polygon))).is_empty():
+def find_structures(layers, grow):
+    found = []
+    for polarity, diffusions in device_diffusions(layers).items():
+        if diffusions.is_empty():
             continue
-        distances = side_distances(scaled_box, inner_edge(polygon, grow))
-        side = max(distances, key=distances.get)
-        if best is None or distances[side] < best[1]:
-            best = (side, distances[side])
-    return best
-
-
-def microns(value, dbu):
-    return f"{value * dbu:.3f}"
+        ringed, remaining = ringed_structures(polarity, diffusions, ring_taps(layers, polarity, grow), grow)
+        found += ringed + joined_structures(polarity, layers, remaining)
+    return sorted(found, key=lambda structure: (structure.polarity, structure.box.left, structure.box.bottom))
 
 
 def check_file(path, distance, gap):
     """Returns (lines, number of structures, number failed) for one file."""
     layout, top = load(path)
-    dbu = layout.dbu
-    grow = round(gap / dbu)  # half the gap, on the scaled grid
+
+    def microns(value):
+        return f"{value * layout.dbu / SCALE:.3f}"
+
+    grow = round(gap / layout.dbu)  # half the gap, on the scaled grid
     layers = flat_layers(layout, top)
-    found = structures(layers)
+    found = find_structures(layers, grow)
     if not found:
         return [f"{top.name}: no devices"], 0, 0
 
     lines = []
     failed = 0
-    for polarity, box in found:
-        ring_name = RING_NAMES[polarity]
-        where = (f"{polarity} devices at ({microns(box.left, dbu)}, {microns(box.bottom, dbu)})"
-                 f" to ({microns(box.right, dbu)}, {microns(box.top, dbu)})")
-        best = nearest_ring(closed_rings(layers, polarity, grow), box, grow)
-        if best is None:
-            lines.append(f"{top.name}: {where} have no closed guard ring of {ring_name}")
+    for structure in found:
+        box = structure.box
+        ring_name = RING_NAMES[structure.polarity]
+        where = (f"{top.name}: {structure.polarity} devices at ({microns(box.left)}, {microns(box.bottom)})"
+                 f" to ({microns(box.right)}, {microns(box.top)})")
+        if structure.ring is None:
+            lines.append(f"{where} have no closed guard ring of {ring_name}")
             failed += 1
             continue
 
-        side, scaled_distance = best
-        worst = scaled_distance / SCALE
+        problems = []
+        fault = connection_fault(layers, structure)
+        if fault:
+            problems.append(f"{where}: {ring_name} ring is not connected, {fault}")
+
+        distances = side_distances(box, structure.holes.bbox())
+        side = max(distances, key=distances.get)
+        worst = distances[side]
         # half a database unit of slack, so that a ring drawn exactly at the limit passes
-        if worst > distance / dbu + 0.5:
-            lines.append(f"{top.name}: {where}: {ring_name} ring is {microns(worst, dbu)} um away on the {side},"
-                         f" over the limit of {distance:.3f} um")
+        if worst > (distance / layout.dbu + 0.5) * SCALE:
+            problems.append(f"{where}: {ring_name} ring is {microns(worst)} um away on the {side},"
+                            f" over the limit of {distance:.3f} um")
+
+        if problems:
+            lines += problems
             failed += 1
         else:
-            lines.append(f"{top.name}: {where}: {ring_name} ring, worst side {side} at {microns(worst, dbu)} um")
+            lines.append(f"{where}: {ring_name} ring, worst side {side} at {microns(worst)} um")
     return lines, len(found), failed
 
 

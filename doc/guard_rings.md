@@ -44,22 +44,38 @@ All six are clean in signoff's DRC (KLayout and Magic) and LVS, and the areas ar
 
 `checks/guard_rings.py` is our own layout check, in KLayout Python on the built GDS. `make check-rings` runs it on every built cell except the ring cells, whose probe device is no matched structure, and `make test` runs it before sign-off.
 
-Each transistor primitive of the library is one matched structure with its dummies, so the check needs no marker. It flattens the cell and finds the MOS gates (poly over diff). Gates outside an n-well are nfets and need a p+ substrate ring, gates inside one are pfets and need an n+ ring in the well. The structure is the bounding box of the diffusion that carries those gates. A ring is a merged polygon of tap diffusion of the needed type that carries at least one contact, and it encloses the structure when the structure lies inside its hull. A tap strip merged with the ring leaves one polygon with two holes, which still counts. The structure must also lie within 5 um of the ring's inner edge on every side (`--distance`), and a break in the tap counts as closed only up to `--gap`, which is 0 by default.
+Each transistor primitive of the library is one matched structure with its dummies, so the check needs no marker. It flattens the cell, so a structure placed as an instance with its ring drawn in the parent is checked like a flat one, and it finds the MOS gates (poly over diff). Gates outside an n-well are nfets and need a p+ substrate ring, gates inside one are pfets and need an n+ ring in the well. A diffusion that carries such gates is a device diffusion.
+
+A ring is a merged polygon of tap diffusion of the needed type that carries at least one contact. It holds a device diffusion that lies inside its outline and reaches one of its holes, so a tap plate under the devices is no ring. Each device diffusion belongs to the innermost ring that holds it, and the diffusions of one ring make one structure. A tap strip merged with the ring leaves one polygon with two holes, so the two rows of a pair stay one structure, and two structures drawn in one ring are checked as one. Device diffusions that no ring holds are grouped by what joins them (gates, licon to li, mcon to metal1, via1 to metal2), and groups whose boxes overlap are merged, because a mirror's dummy islands reach the rest of the mirror only through its ring. Every message names the structure by the box of its own diffusions.
+
+The ring must be connected. Every licon on the ring's tap must lie wholly under li, and the li over those contacts must carry at least one mcon that lies wholly under metal1. The structure must also lie within 5 um of the ring's inner edge on every side (`--distance`), where the inner edge is the box around the holes that hold the structure. A break in the tap counts as closed only up to `--gap`, which is 0 by default.
 
 | Message | Meaning |
 |---|---|
-| `CELL: nfet devices at (...) to (...): p+ substrate tap ring, worst side top at 2.180 um` | enclosed, and the farthest side |
+| `CELL: nfet devices at (...) to (...): p+ substrate tap ring, worst side top at 2.180 um` | enclosed and connected, and the farthest side |
 | `... have no closed guard ring of p+ substrate tap` | no ring, a ring with a gap, a ring of the wrong type or one with no contact |
+| `... ring is not connected, N of M contacts have no li over them` | contacts without li |
+| `... ring is not connected, its li carries no mcon` | li that reaches no mcon |
+| `... ring is not connected, no mcon on its li is under metal1` | mcon without metal1 over it |
 | `... ring is X um away on the SIDE, over the limit of 5.000 um` | enclosed, but too far |
 | `guard rings: FILE: cannot read as GDS` | a missing, garbled or truncated file, which fails the run |
 | `guard rings: no matched structure found` | nothing to check in any file, which fails the run |
 
-`make check-rings` passes on all of the library's cells. The worst side of every mirror is its top, at 2.18 um, and of every pair its bottom, at 2.60 um (the GA bar, the DA and S buses and the dummies' pads lie between the row and the ring).
+A structure with a loose ring that is also too far gets both lines. The innermost ring is the one checked, so a loose ring inside a connected one still fails.
 
-Two limits are known. The check asks for the ring that the device type needs, and does not ask for the double ring where a structure should have one. It also treats every cell with gates as matched, which holds for the library; the column, whose control logic needs no ring, will need a marker layer set by the generators before the check can run on it.
+`build/venv/bin/python checks/guard_rings.py $(ls build/gds/*.gds | grep -v trevet_ring_)`, run on the cells of `make all`, prints 33 lines and passes: one structure per cell, each in a connected ring. The worst side of every mirror is its top, at 2.18 um, and of every pair its bottom, at 2.60 um (the GA bar, the DA and S buses and the dummies' pads lie between the row and the ring).
 
-`tests/test_guard_ring_check.py` draws small GDS files in KLayout and runs the check on them: a complete ring of each type, the double ring, a ring with a tap strip across the structure, a gap of 0.005 um at the default and gaps of 0.5 and 0.505 um against `--gap 0.5`, a missing ring, a ring of the wrong type and one without contacts, a ring at exactly 5 um and at 5.005 um with the far side on the left and on the right, two files in both orders, and a missing, garbled, truncated, empty and two-top-cell file.
+Some limits are known. The check asks for the ring that the device type needs, and does not ask for the double ring where a structure should have one. It treats every cell with gates as matched, which holds for the library, so the column's control logic, which needs no ring, will need a marker layer set by the generators. The connection rule stops at metal1, and LVS shows where the metal goes. Two structures that have both lost their rings and share a net are named as one box. A PMOS mirror whose ring is deleted loses the n-well that the ring draws, so its devices are reported as nfets with no p+ ring.
+
+`tests/test_guard_ring_check.py` draws small GDS files in KLayout and runs the check on them:
+
+- a complete ring of each type, the double ring, a ring with a tap strip across the structure, and the structure in either hole of a strip ring;
+- two structures side by side in their own rings, the same with one ring missing (the bare one on the left and on the right), two structures sharing a ring beside a third, a structure placed as an instance in a parent that draws its ring, and a structure of separate diffusions joined in li, metal1 and metal2, with and without its ring;
+- a ring without li, without mcon and without metal1, for each ring type, the last contact just in and just out of the li, one mcon just under and just past its metal1, an mcon on li apart from the ring, and a loose ring inside a connected one;
+- gaps of 0.001 and 0.005 um at the default and of 0.5, 0.501 and 0.505 um against `--gap 0.5`, a missing ring, an n+ ring in a well and one outside any well around nfets, a p+ ring in the well around pfets, a ring without contacts, and a connected tap plate under the devices, solid and with a hole beside them;
+- a ring at exactly 5 um and at 5.005 um above the devices, a far side on the left and on the right at 4.5 and 6.2 um, `--distance 2.5`, two nested rings of which only the inner one is near enough (worst side left, and right), and a strip ring 4.5 or 5.005 um away above and below;
+- two files in both orders, and a missing, garbled, truncated, empty and two-top-cell file.
 
 ## The planted fault
 
-`pair_ring_deleted` (`tests/faults/pair_ring_deleted.patch`) deletes the ring from the pair's generator, and with it the VSS and VDD port labels that sat on the ring. Its [[fault]] entry in `signoff/primitives.toml` runs `make check-rings` on the patched copy and expects `no closed guard ring`, which the check prints for every pair cell. LVS catches it as well, because the ring carried the VSS and VDD ports.
+`pair_ring_deleted` (`tests/faults/pair_ring_deleted.patch`) deletes the ring from the pair's generator, and with it the VSS and VDD port labels that sat on the ring. Its [[fault]] entry in `signoff/primitives.toml` runs `make check-rings` on the patched copy and expects `no closed guard ring`, which the check prints for every pair cell. On a copy of the tree with the patch applied and `make layout` run there, it names each of the 11 pair cells once, by the same box as with its ring. LVS catches it as well, because the ring carried the VSS and VDD ports.
