@@ -209,7 +209,7 @@ def size_band(design, figures, band):
         raise SizingError(f"band {band.name}: VDET of {design['vcm'] + band.bias:.3f} V is above "
                           f"{LIMITS['vdet']} V")
 
-    # the largest C_int that keeps the responsivity at the lower edge, MiM high
+    # the largest C_int that keeps the responsivity at both edges, MiM high
     per_farad = min(pixel.responsivity(t, band.bias, integration, 1.0) for t in (band.low, band.high)) * 1e-6
     band.units = math.floor(per_farad / (LIMITS["responsivity"] * mim["high"]) * (1 + 1e-12))
     if band.units < 1:
@@ -348,8 +348,8 @@ def report(design, result, figures):
                      f"{low['responsivity']:.3f} to {high['responsivity']:.3f} |")
     lines += [
         "",
-        "C_int is the largest whole number of MiM units for which the responsivity at the band's lower "
-        f"edge stays at {LIMITS['responsivity']} mV/nW or more with the MiM at its high corner. A larger "
+        "C_int is the largest whole number of MiM units for which the responsivity at both edges of the "
+        f"band stays at {LIMITS['responsivity']} mV/nW or more with the MiM at its high corner. A larger "
         "C_int lowers the noise and the swing, so nothing is gained by a smaller one.",
         "",
         "## Figures at the band edges",

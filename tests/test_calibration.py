@@ -54,6 +54,45 @@ def test_single_term_against_hand_figure(square, cube, expected):
     assert calibration.heating_residual(read(cubic(VCM, 0.0, square, cube))) == pytest.approx(expected, rel=1e-9)
 
 
+# The column's timing, written out
+
+def at(cycle):
+    return cycle * 50e-9
+
+
+def test_default_times_are_the_column_cycles():
+    # The samples are taken at cycles 49, 96, 143 and 190 and handed over in that
+    # order, so a reordered or shifted table in the module gives a wrong residual.
+    square, cube = 0.9 * MV / US**2, -0.02 * MV / US**3
+    curve = cubic(VCM, 2e3, square, cube)
+    samples = [curve(at(cycle) - at(11)) for cycle in (49, 96, 143, 190)]
+
+    start, end = at(30) - at(11), at(190) - at(11)
+    expected = square * (end**2 - start**2) + cube * (end**3 - start**3)
+    assert calibration.heating_residual(samples) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, accepted", [
+    (at(30), True),
+    (math.nextafter(at(30), 0.0), False),
+], ids=["at_reset_end", "just_before_reset_end"])
+def test_first_sample_at_the_reset_end(first, accepted):
+    # VOUT is free from the reset end on, so a sample taken exactly then is a
+    # valid read and the fit's window starts at that same instant.
+    square, cube = 1 * MV / US**2, 0.01 * MV / US**3
+    curve = cubic(VCM, 0.0, square, cube)
+    times = [first, at(96), at(143), at(190)]
+    samples = [curve(time - at(11)) for time in times]
+
+    if not accepted:
+        with pytest.raises(ValueError, match="before the reset end"):
+            calibration.heating_residual(samples, sample_times=times)
+        return
+    start, end = at(30) - at(11), at(190) - at(11)
+    expected = square * (end**2 - start**2) + cube * (end**3 - start**3)
+    assert calibration.heating_residual(samples, sample_times=times) == pytest.approx(expected, rel=1e-9)
+
+
 # Step after the first sample
 
 def test_step_after_first_sample():

@@ -336,6 +336,42 @@ def test_c_int_takes_the_largest_whole_unit_count():
         assert lowest * band.units / (band.units + 1) < column.LIMITS["responsivity"]
 
 
+def responsivity_by_hand(values, celsius, volts, capacitance):
+    """mV/nW over the 8 us window, with the thermistor law written out."""
+    kelvin = celsius + 273.15
+    thermistor = values["bolometer_b"]
+    resistance = values["bolometer_r0"] * math.exp(thermistor * (1 / kelvin - 1 / values["bolometer_t0"]))
+    tcr = abs(thermistor) / kelvin ** 2
+    return tcr * volts / resistance * WINDOW / (values["bolometer_conductance"] * capacitance) * 1e-6
+
+
+@pytest.mark.parametrize("allowed, expected", [(7.5, 7), (7 * (1 + 1e-6), 7), (7 * (1 - 1e-6), 6)],
+                         ids=["between_units", "just_above_7", "just_below_7"])
+@pytest.mark.parametrize("sign", [1, -1], ids=["lower_edge_binds", "upper_edge_binds"])
+def test_c_int_units_at_the_binding_edge(sign, allowed, expected):
+    # A positive TCR (a metal film) turns the responsivity round in the band, so
+    # the upper edge binds. The MiM high corner is set so that the binding edge
+    # allows `allowed` units and the other edge more than 9.
+    values = design()
+    values["bolometer_b"] *= sign
+    band = column.bands_of(values)[0]
+    edges = [responsivity_by_hand(values, celsius, band.bias, 1.0) for celsius in (band.low, band.high)]
+    binding = 0 if sign > 0 else 1
+    assert edges[binding] < edges[1 - binding]
+    assert edges[1 - binding] / edges[binding] > 1.3
+
+    high = edges[binding] / (column.LIMITS["responsivity"] * allowed)
+    figures = synthetic(values, mim=(high / 1.136, high, high / 1.3))
+    checks = column.size_band(values, figures, band)
+
+    assert band.units == expected
+    for edge, per_farad in zip(band.edges, edges):
+        assert edge["responsivity"] == pytest.approx(per_farad / (expected * high), rel=1e-9)
+    responsivity = [check for check in checks if check.name == "responsivity"]
+    assert len(responsivity) == 2 and all(check.passed for check in responsivity)
+    assert edges[binding] / ((expected + 1) * high) < column.LIMITS["responsivity"]
+
+
 # picking the worst
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -380,12 +416,14 @@ def test_threshold_sigma_of_an_unknown_device_fails():
         kit.threshold_sigma("nokit", 5, 20)
 
 
+# a 10 x 10 um unit: 2 fF/um2 on the drawn size grown by 0.15 um, and the kit's corner steps
+MIM_BY_HAND = {"nominal": 2e-15 * 10.15 ** 2, "high": 2.23e-15 * 10.245 ** 2, "low": 1.78e-15 * 10.055 ** 2}
+
+
 def test_mim_unit_by_hand(tmp_path):
     unit = kit.mim_unit(tmp_path, 10, 10)
-    # 2 fF/um2 on the drawn size grown by 0.15 um, and the kit's corner steps
-    assert unit["nominal"] == pytest.approx(2e-15 * 10.15 ** 2, rel=1e-4)
-    assert unit["high"] == pytest.approx(2.23e-15 * 10.245 ** 2, rel=1e-4)
-    assert unit["low"] == pytest.approx(1.78e-15 * 10.055 ** 2, rel=1e-4)
+    for corner, capacitance in MIM_BY_HAND.items():
+        assert unit[corner] == pytest.approx(capacitance, rel=1e-4)
 
 
 def test_mirror_run_against_a_second_reading(tmp_path):
@@ -464,3 +502,116 @@ def test_benches_bias_the_cascodes_as_the_sizing(bench):
     text = (ROOT / "bench" / bench).read_text()
     steps = f".param cg_step_n={values['mirror_n_cascode_step']:g} cg_step_p={values['mirror_p_cascode_step']:g}"
     assert steps in text
+
+
+# noise at the hot band's upper edge, by hand
+
+def charge_by_hand(frequencies, densities, window):
+    """Mean square charge that a current of one-sided spectrum `densities` leaves on the
+    integrator over `window`: Simpson's rule on S(f) |sin(pi f T) / (pi f)|^2 across the
+    spectrum, S taken log-log between its points and the window's ripple followed to the top."""
+    total = 0.0
+    for index in range(len(frequencies) - 1):
+        start, stop = frequencies[index], frequencies[index + 1]
+        level, next_level = densities[index], densities[index + 1]
+        power = math.log(next_level / level) / math.log(stop / start)
+        steps = 2 * max(4, math.ceil((stop - start) * window * 20))
+        width = (stop - start) / steps
+        part = 0.0
+        for k in range(steps + 1):
+            frequency = start + k * width
+            weight = 1 if k in (0, steps) else 4 if k % 2 else 2
+            window_gain = (math.sin(math.pi * frequency * window) / (math.pi * frequency)) ** 2
+            part += weight * level * (frequency / start) ** power * window_gain
+        total += part * width / 3
+    return total
+
+
+def noise_by_hand(values, band, figures, units):
+    """Noise terms at the band's upper edge in V rms, C_int and C0 at their low MiM corner."""
+    kelvin = band.high + 273.15
+    integration = (190 - 30) * 50e-9
+    ramp = (190 - 11) * 50e-9
+    mim = figures["mim"]
+    low = units * mim["low"]
+    terms = {}
+    for mirror in column.MIRRORS:
+        figure = figures["mirrors"][mirror][1]
+        terms[mirror] = math.sqrt(charge_by_hand(figure["frequencies"], figure["densities"], integration)) / low
+
+    # kT/C of C0 reaches VOUT through M17's g_ds, which the ramp condition sets
+    thermistor = values["bolometer_b"]
+    current = band.bias / (values["bolometer_r0"] * math.exp(thermistor * (1 / kelvin - 1 / values["bolometer_t0"])))
+    slope = abs(thermistor) / kelvin ** 2 * band.bias * current ** 2 / values["bolometer_heat_capacity"]
+    conductance = slope * ramp / values["ramp_swing"]
+    c0 = values["c0"] * mim["low"] / mim["nominal"]
+    terms["c0"] = conductance * math.sqrt(1.380649e-23 * kelvin / c0) * integration / low
+    terms["cint"] = math.sqrt(1.380649e-23 * kelvin / low)
+
+    # mirrors A and B are the same cell
+    terms["total"] = math.sqrt(2 * terms["n"] ** 2 + terms["p"] ** 2 + terms["c0"] ** 2 + terms["cint"] ** 2)
+    return terms
+
+
+@pytest.fixture(scope="module")
+def hot_band(tmp_path_factory):
+    """The hot band through size_band, with both mirrors run in ngspice at its two edges only."""
+    values = design()
+    assert (values["mim_unit_w"], values["mim_unit_l"]) == (10, 10), "MIM_BY_HAND is for a 10 x 10 um unit"
+    band = column.bands_of(values)[-1]
+    points = [(celsius, pixel().current(celsius, band.bias)) for celsius in (band.low, band.high)]
+    folder = tmp_path_factory.mktemp("hot_band")
+    figures = {"mim": dict(MIM_BY_HAND), "points": points, "mirrors": {}, "sigma": {}}
+    for mirror in column.MIRRORS:
+        parameters = column.mirror_parameters(values, mirror)
+        figures["mirrors"][mirror] = kit.mirror_points(folder / mirror, parameters,
+                                                       values[f"mirror_{mirror}_cascode_step"], points,
+                                                       values["vdd_nominal"], values["vcm"])
+        figures["sigma"][mirror] = kit.threshold_sigma(parameters["device"], float(parameters["w"]) / 2,
+                                                       float(parameters["l"]))
+    column.size_band(values, figures, band)
+
+    committed = params.parse((ROOT / "sizing" / "column.params").read_text(), "column.params")
+    units = int(committed[f"band_{band.name}_cint_units"])
+    return values, band, figures, units
+
+
+# The two window integrals agree within 1e-4, so 0.1 % holds them. At this edge a
+# doubled window raises the total by 84 %, C_int at its nominal MiM lowers it by
+# 12.7 %, and mirror B left out lowers it by 26 %.
+NOISE_TOLERANCE = 1e-3
+
+
+def test_noise_at_the_hot_edge_by_hand(hot_band):
+    values, band, figures, units = hot_band
+    assert band.units == units
+    edge = band.edges[1]
+    assert edge["temperature"] == values["temperature_high"]
+    terms = noise_by_hand(values, band, figures, units)
+
+    for name in ("n", "p", "c0", "cint"):
+        assert edge[f"noise_{name}"] == pytest.approx(terms[name], rel=NOISE_TOLERANCE), name
+    assert edge["noise"] == pytest.approx(terms["total"], rel=NOISE_TOLERANCE)
+
+    swing = pixel().uncancelled(band.high, band.bias, 11 * 50e-9, 30 * 50e-9, 190 * 50e-9,
+                                units * MIM_BY_HAND["low"])
+    assert edge["swing"] == pytest.approx(swing, rel=1e-9)
+
+
+def test_committed_noise_row_by_hand(hot_band):
+    values, band, figures, units = hot_band
+    terms = noise_by_hand(values, band, figures, units)
+    name = f"{band.name} {band.high:g} C"
+    rows = [[cell.strip() for cell in line.strip().strip("|").split("|")]
+            for line in (ROOT / "doc" / "sizing.md").read_text().splitlines() if line.startswith(f"| {name} |")]
+    # the figures table has ten columns, the mismatch table three
+    rows = [cells for cells in rows if len(cells) == 10]
+    assert len(rows) == 1, f"no single row for {name} in Column sizing, Figures at the band edges"
+    cells = rows[0]
+
+    # printed in mV to 3 decimals and the swing to 1, so 0.2 % covers the rounding of the smallest term
+    terms["swing"] = pixel().uncancelled(band.high, band.bias, 11 * 50e-9, 30 * 50e-9, 190 * 50e-9,
+                                         units * MIM_BY_HAND["low"])
+    printed = {"n": 4, "p": 5, "total": 8, "swing": 9}
+    for term, index in printed.items():
+        assert float(cells[index]) * 1e-3 == pytest.approx(terms[term], rel=2e-3), term

@@ -12,7 +12,7 @@ The column works in four temperature bands, which the system selects with BAND[1
 | room | 2 | 0 to 40 | 1.25 | 6.91 to 16.04 | 20 | 4.121 | 1.192 to 2.107 |
 | hot | 3 | 40 to 85 | 1 | 12.83 to 26.44 | 29 | 5.975 | 1.163 to 1.831 |
 
-C_int is the largest whole number of MiM units for which the responsivity at the band's lower edge stays at 1.15 mV/nW or more with the MiM at its high corner. A larger C_int lowers the noise and the swing, so nothing is gained by a smaller one.
+C_int is the largest whole number of MiM units for which the responsivity at both edges of the band stays at 1.15 mV/nW or more with the MiM at its high corner. A larger C_int lowers the noise and the swing, so nothing is gained by a smaller one.
 
 ## Figures at the band edges
 
