@@ -2,8 +2,9 @@ Design review
 =============
 
 The column's plan was checked before any block was built, first by three
-reviewers, then by five cases sent against the plan, and then once more after
-the plan was revised for temperature. Every finding comes with a case that
+reviewers, then by five cases sent against the plan, then once more after the
+plan was revised for temperature, and a third time after the mirrors, the pair,
+the rings and the four-band sizing were built. Every finding comes with a case that
 fails, and it stays open until a test or a sign-off figure would catch that case
 again. Whoever builds a part should read its rows here first and update the
 state when the covering test or figure exists.
@@ -408,3 +409,130 @@ The sizing closes it with longer mirrors and four bands
 (``doc/studies/sizing/README.md``). The noise per responsivity turned out worst
 at the cold edge and not at 85 C, because the mirrors' flicker noise does not
 fall as fast as the pixel current.
+
+Third round, findings 24 to 34
+------------------------------
+
+The third round probed what was built with inputs that its own tests do not
+hold, redid the sizing by hand and by a second simulation, and revised the
+plan's budgets. Findings 24, 25, 32 and 33 are faults of the project's own
+checks and build, and each now has a test. The others belong to parts that are
+not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 26 22 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 24
+     - The ring check merged every gate of one device type in a file into one
+       box, so two correctly ringed nfet structures side by side in one top
+       cell were flagged "no closed guard ring".
+     - serious
+     - Each device diffusion belongs to the innermost ring that holds it, and
+       diffusions without a ring are grouped by what joins them. Every message
+       names the structure by its own box.
+     - ``tests/test_guard_ring_check.py``:
+       ``test_structures_side_by_side_in_their_own_rings_pass``,
+       ``test_structure_without_its_ring_is_named_alone`` (bare structure on
+       either side), ``test_two_structures_sharing_a_ring_beside_a_third_pass``,
+       ``test_instance_with_its_ring_in_the_parent_passes``, and the
+       generators' own mirrors, pair and PMOS mirror placed side by side
+       (``test_generated_cells_side_by_side_pass``,
+       ``test_generated_mirror_without_its_ring_is_named_alone``).
+     - covered
+   * - 25
+     - A ring with every contact but no li or metal over it passed, though it
+       ties the substrate to nothing.
+     - moderate
+     - Every licon on the ring lies under li, and that li carries an mcon
+       under metal1.
+     - ``test_disconnected_ring_fails`` (no li, no mcon, no metal1, for both
+       ring types), ``test_last_contact_under_li``,
+       ``test_one_mcon_under_metal1``.
+     - covered
+   * - 26
+     - The supply estimate carried placeholders, and the amplifiers' gate
+       loads would take the column to about 105 uA if bought with current.
+     - serious
+     - An allowance per block, and the sizing carries each block's real
+       current.
+     - The sizing's supply assert; ``pixel_read.idd_ua``.
+     - not built (ramp sizing, subtraction circuit)
+   * - 27
+     - The swing on C0 moves with I_pix \|alpha\| across a band, by up to 1.77
+       times in the room band against a window of 1.67, and I0 is about the
+       same in every band.
+     - moderate
+     - Band edges balanced, I0 from C0, the swing and t_ramp, and the start
+       from the I0 path's keep-alive.
+     - The ramp sizing's asserts.
+     - not built (ramp sizing)
+   * - 28
+     - The parts not built yet add about 1.2 mV rms at the hot 85 C edge, and
+       the planned CI figure would miss the bolometers' Johnson noise and the
+       auto-zero's held term.
+     - serious
+     - The post script adds both, and the mirrors with kT/C get at most
+       2.9 mV in the sizing.
+     - ``noise.vout_rms_mv``; the sizing's noise assert.
+     - not built (column mirrors, noise bench)
+   * - 29
+     - The column-size mirrors take 14,900 um2 of the 20,000 um2.
+     - serious
+     - Two-dimensional placement, A and B as one structure, the MiM array
+       over the devices, and a floorplan of 18,000 um2 or less.
+     - The floorplan table; ``trevet_column.area_um2``.
+     - not built (column mirrors, floorplan)
+   * - 30
+     - At the hot corners half a step of a 5-bit trim and a 100 ns start cost
+       6.3 mV of offset against 5 mV.
+     - serious
+     - A 6-bit trim, a 30 ns start at the hot corners, and an offset assert
+       at every band edge.
+     - The sizing's offset assert; ``pixel_read.offset_mv``;
+       ``ramp_start_hot`` and ``splitter_settling_hot``.
+     - not built (ramp sizing, splitter)
+   * - 31
+     - The reduction over the pixel spread falls to 9.6x at the room band's
+       0 C edge, where the swing is smallest.
+     - serious
+     - The constant error at M17 is budgeted at 0.2 mV for a 3-sigma column,
+       and the spread study adds that edge.
+     - The sizing's reduction assert; the spread study.
+     - not built (ramp sizing)
+   * - 32
+     - On a machine whose Python is the distribution's own, ``.ci/run``
+       stopped at ``pip install`` and ``make test`` found no pytest.
+     - serious
+     - ``make test`` creates ``build/venv`` with the system's packages
+       visible, installs ``requirements.txt`` into it and runs the sizing,
+       pytest and the ring check through it. ``.ci/run`` installs
+       ``python3-venv`` where it is missing.
+     - ``.ci/run`` on a clean clone with ``PATH=/usr/local/bin:/usr/bin:/bin``,
+       an empty HOME and PDK_ROOT unset.
+     - covered
+   * - 33
+     - A draw that failed in a later cell left the earlier cells' fresh GDS in
+       ``build/``.
+     - moderate
+     - ``layout/build.tcl`` deletes every file it wrote in a failed run, and
+       the Makefile removes the GDS and .mag of every cell on each failure
+       path.
+     - The planted ``draw_error_in_last_cell`` (a [[fault]] of
+       ``signoff/primitives.toml``, and
+       ``test_make_fails_on_a_planted_draw_fault`` in
+       ``tests/test_layout_build.py``); ``test_build_removes_its_cells_after_a_failed_draw``.
+     - covered
+   * - 34
+     - The mirror rows run at 12.5 uA only. At 26.4 uA the nfet column mirror
+       reads 1.03 to 1.15 % of ratio error at every hot corner.
+     - serious
+     - The mirror benches sweep the band's currents and print the worst.
+     - ``cascode_mirror.ratio_error_pct`` over the band's currents.
+     - not built (column mirrors)
