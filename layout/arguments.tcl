@@ -139,3 +139,14 @@ proc trevet::cell_name {name} {
     }
     return $name
 }
+
+# namespace which takes the name literally, where info commands would read
+# "pa*" as a pattern and find the pair
+proc trevet::generator {name generator} {
+    foreach part {check draw netlist} {
+        if {[namespace which -command ::trevet::${generator}_$part] eq ""} {
+            error "trevet: cell $name has no generator '$generator'"
+        }
+    }
+    return $generator
+}

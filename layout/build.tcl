@@ -14,11 +14,7 @@ proc build {} {
         error "trevet: Magic runs technology '[tech name]', not sky130A"
     }
     source [file join $here trevet.tcl]
-    if {[info exists env(TREVET_CELLS_FILE)]} {
-        source $env(TREVET_CELLS_FILE)
-    } else {
-        source [file join $here cells.tcl]
-    }
+    source [trevet::cell_list_file]
     set cells $trevet_cells
 
     set out [file normalize $env(TREVET_OUT)]
@@ -30,11 +26,7 @@ proc build {} {
     foreach {name generator parameters} $cells {
         trevet::cell_name $name
         if {$name in $names} {error "trevet: cell $name is listed twice"}
-        foreach part {check draw netlist} {
-            if {[namespace which -command trevet::${generator}_$part] eq ""} {
-                error "trevet: cell $name has no generator '$generator'"
-            }
-        }
+        trevet::generator $name $generator
         lappend names $name
     }
     foreach name $only {

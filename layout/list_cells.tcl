@@ -2,11 +2,7 @@
 # build.tcl and netlist.tcl (TREVET_CELLS_FILE or cells.tcl)
 set here [file dirname [file normalize [info script]]]
 source [file join $here trevet.tcl]
-if {[info exists env(TREVET_CELLS_FILE)]} {
-    source $env(TREVET_CELLS_FILE)
-} else {
-    source [file join $here cells.tcl]
-}
+source [trevet::cell_list_file]
 set names {}
 foreach {name generator parameters} $trevet_cells {lappend names $name}
 puts [join $names " "]

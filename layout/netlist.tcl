@@ -3,11 +3,7 @@
 # another cell list, as for the build
 set here [file dirname [file normalize [info script]]]
 source [file join $here trevet.tcl]
-if {[info exists env(TREVET_CELLS_FILE)]} {
-    source $env(TREVET_CELLS_FILE)
-} else {
-    source [file join $here cells.tcl]
-}
+source [trevet::cell_list_file]
 
 lassign $argv out
 set only [lrange $argv 1 end]
@@ -15,11 +11,9 @@ set only [lrange $argv 1 end]
 # whole list first, so that a bad cell stops the run before any file is written
 set names {}
 foreach {name generator parameters} $trevet_cells {
-    foreach part {check draw netlist} {
-        if {[namespace which -command trevet::${generator}_$part] eq ""} {
-            puts stderr "trevet: cell $name has no generator '$generator'"
-            exit 1
-        }
+    if {[catch {trevet::generator $name $generator} message]} {
+        puts stderr $message
+        exit 1
     }
     lappend names $name
 }

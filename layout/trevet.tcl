@@ -43,3 +43,12 @@ set trevet::here [file dirname [file normalize [info script]]]
 foreach part {arguments draw guard_ring cascode_mirror pair} {
     source [file join $trevet::here $part.tcl]
 }
+
+# the cell list of the build, the netlist script and list_cells.tcl
+proc trevet::cell_list_file {} {
+    global env
+    if {[info exists env(TREVET_CELLS_FILE)]} {
+        return $env(TREVET_CELLS_FILE)
+    }
+    return [file join $trevet::here cells.tcl]
+}
