@@ -1,5 +1,6 @@
 """The guard ring check, checks/guard_rings.py, on small layouts drawn here."""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -662,8 +663,8 @@ def test_generated_mirror_without_its_ring_is_named_alone(tmp_path, generated, s
     assert "p+ substrate tap ring, worst side" in output, output
 
     # the named box lies within the stripped mirror's cell and nowhere near the other
-    numbers = failing[0].split("devices at ")[1].split(" have")[0]
-    left, bottom, right, top = (float(value) for value in numbers.replace("(", "").replace(")", "").replace(" to", ",").split(","))
-    named = db.DBox(left, bottom, right, top)
+    corners = re.search(r"devices at \(([-\d.]+), ([-\d.]+)\) to \(([-\d.]+), ([-\d.]+)\)", failing[0])
+    assert corners, output
+    named = db.DBox(*(float(value) for value in corners.groups()))
     assert boxes[stripped].contains(named.p1) and boxes[stripped].contains(named.p2), output
     assert not boxes[1 - stripped].overlaps(named), output
