@@ -63,4 +63,46 @@ lappend trevet_cells {*}{
     trevet_ring_double_small ring {type double w 2 h 2}
     trevet_ring_double_large ring {type double w 120 h 40 ring 1}
 }
+# The switches and the MiM array take the architecture's design point until
+# the ramp sizing writes C0 and the switch sizes to sizing/column.params. The
+# C0 precharge switch is a pfet, because it pulls X to VDD and a pfet there
+# has all of VDD as gate drive; the integrator's reset switch sits near VCM,
+# where an nfet has the drive. The reference cell without dummies shares every
+# other argument with the column's switch, for the pedestal bench.
+lappend trevet_cells {*}{
+    trevet_switch_p_col   switch {device pfet_01v8 w 2 l 0.15 fingers 2 dummy hold ratio 0.425}
+    trevet_switch_p_bare  switch {device pfet_01v8 w 2 l 0.15 fingers 2 dummy none ratio 0.425}
+    trevet_switch_n_col   switch {device nfet_01v8 w 2 l 0.15 fingers 2 dummy hold ratio 0.5}
+    trevet_switch_p_small switch {device pfet_01v8 w 0.84 l 0.15 fingers 2 dummy hold ratio 0.5}
+    trevet_switch_n_small switch {device nfet_01v8_lvt w 0.84 l 0.15 fingers 1 dummy both ratio 0.5}
+    trevet_switch_n_large switch {device nfet_01v8_lvt w 40 l 0.5 fingers 8 dummy both ratio 0.5 ring 1}
+    trevet_switch_p_large switch {device pfet_01v8_lvt w 24 l 0.35 fingers 6 dummy hold ratio 0.25}
+}
+# The column's array holds C0 on its own plate and the four C_int segments that
+# BAND adds in turn on a common plate. Each segment's tracks run the full
+# length of every row it occupies, so S1's three units share one row, which
+# keeps every segment near the same wiring a unit. The unit size comes from
+# the sizing, and the segments must add up to its band table.
+proc trevet_mim_column {pattern groups plates} {
+    set keys [dict create]
+    dict for {key name} $groups {dict set keys $name $key}
+    set total 0
+    foreach {band units} [trevet_sizing {cold band_cold_cint_units cool band_cool_cint_units \
+            room band_room_cint_units hot band_hot_cint_units}] segment {S0 S1 S2 S3} {
+        set key [dict get $keys $segment]
+        incr total [regexp -all $key [join $pattern ""]]
+        if {$total != $units} {
+            error "trevet: trevet_mim_col gives the $band band $total units of C_int, where the sizing has $units"
+        }
+    }
+    return [list {*}[trevet_sizing {w mim_unit_w l mim_unit_l}] pattern $pattern groups $groups plates $plates]
+}
+
+lappend trevet_cells trevet_mim_col mim_array [trevet_mim_column \
+    {zzzzzzzzzz cadcdcadad aba-cbdabc dcdadacdca} \
+    {z C0 a S0 b S1 c S2 d S3} {z P0 a PI b PI c PI d PI}]
+lappend trevet_cells {*}{
+    trevet_mim_small mim_array {w 5 l 5 pattern {ab} groups {a P b N}}
+    trevet_mim_large mim_array {w 20 l 20 pattern {abba baab abba baab} groups {a A b B} plates {a BOT b BOT} dummies 2}
+}
 source [file join [file dirname [file normalize [info script]]] sweep.tcl]

@@ -40,7 +40,7 @@ namespace eval trevet {
 }
 
 set trevet::here [file dirname [file normalize [info script]]]
-foreach part {arguments draw guard_ring cascode_mirror pair} {
+foreach part {arguments draw guard_ring cascode_mirror pair switch mim_array} {
     source [file join $trevet::here $part.tcl]
 }
 

@@ -354,3 +354,34 @@ def test_missing_sizing_file_stops_the_cell_list(tmp_path):
     result = list_cells(tmp_path / "none.params")
     assert result.returncode != 0
     assert "cannot read the sizing file" in result.stderr
+
+
+# the column's MiM array takes its unit from the sizing and must match its bands
+
+def mim_column_netlist(tmp_path, **case):
+    environment = dict(os.environ, TREVET_SIZING=str(sizing_copy(tmp_path, **case)))
+    return subprocess.run([tool("tclsh"), str(ROOT / "layout" / "netlist.tcl"), str(tmp_path / "spice"),
+                           "trevet_mim_col"], env=environment, capture_output=True, text=True)
+
+
+def test_mim_column_takes_the_unit_of_the_sizing(tmp_path):
+    result = mim_column_netlist(tmp_path, replace={"mim_unit_w": "8", "mim_unit_l": "12"})
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "spice" / "trevet_mim_col.spice").read_text()
+    assert " W=8 L=12" in text and " W=10 " not in text
+
+
+@pytest.mark.parametrize("band, units, total", [
+    ("cold", "8", 9), ("cold", "10", 9), ("cool", "13", 12), ("room", "19", 20), ("hot", "30", 29),
+])
+def test_mim_column_must_add_up_to_the_band_table(tmp_path, band, units, total):
+    result = mim_column_netlist(tmp_path, replace={f"band_{band}_cint_units": units})
+    assert result.returncode != 0
+    assert (f"trevet_mim_col gives the {band} band {total} units of C_int, where the sizing has {units}"
+            in result.stderr)
+
+
+def test_mim_column_without_a_band_in_the_sizing(tmp_path):
+    result = mim_column_netlist(tmp_path, drop="band_hot_cint_units")
+    assert result.returncode != 0
+    assert "column.params has no band_hot_cint_units" in result.stderr
