@@ -10,8 +10,9 @@ again. Whoever builds a part should read its rows here first and update the
 state when the covering test or figure exists.
 
 These parts exist now: the bolometer model (``tests/test_bolometer.py``), the
-cascode mirror, the common-centroid pair and the guard rings with their sign-off
-rows and checks, the column sizing (``sizing/``, run by ``make sizing``) and the
+cascode mirror, the common-centroid pair, the switch with its dummies, the unit
+MiM array and the guard rings with their sign-off rows and checks, the column
+sizing (``sizing/``, run by ``make sizing``) and the
 trim calibration fit (``sizing/calibration.py``, ``tests/test_calibration.py``).
 
 First review
@@ -89,7 +90,9 @@ First review
        it), so the dummy ratio is a parameter chosen by a sweep.
      - ``primitives:faults:switch_dummies_removed`` on
        ``spec:switch_pedestal``, and the dummy-ratio sweep.
-     - not built
+     - covered: the row reads 22.2 to 135 after extraction and the planted
+       fault reads 1.0 at every corner (``doc/switch.md``); the sweep is in
+       ``doc/studies/switch/``
    * - 7
      - A 2.0 mV noise row is out of reach. The kit's white drain noise is
        about 3.5 times 4kT(2/3)gm and an integrate-and-reset read keeps
@@ -162,7 +165,8 @@ First review
      - The MiM array is placed over the devices, which keep to met1 and met2
        beneath it.
      - ``trevet_column.area_um2``.
-     - not built
+     - not built (column layout); the array itself is built, with C0 and
+       C_int's 39 units and a dummy ring in 8,785 um2 (``doc/mim_array.md``)
    * - 14
      - The plan named the mismatch figure ``mirror_mc.idiff_pct``, which is
        not the locked name.

@@ -9,14 +9,18 @@ What is built so far:
 | Cascode current mirror generator, six cells; the column-size cells take their sizes from `sizing/column.params` | `layout/cascode_mirror.tcl`, `layout/cells.tcl` | DRC and LVS in sign-off |
 | Argument checks and drawing helpers shared by every generator | `layout/arguments.tcl`, `layout/draw.tcl` | |
 | Common-centroid nfet pair generator, four cells | `layout/pair.tcl`, `layout/cells.tcl` | DRC and LVS in sign-off, offset row met, see `doc/pair.md` |
+| Switch with charge-injection dummies, NMOS or PMOS, seven cells with the column's precharge and reset switches | `layout/switch.tcl`, `layout/cells.tcl` | DRC and LVS in sign-off, pedestal row met, see `doc/switch.md` |
+| Unit MiM array with dummy ring and grouped top plates, three cells with the column's C0 and C_int | `layout/mim_array.tcl`, `layout/cells.tcl` | DRC and LVS in sign-off, ratio row met, see `doc/mim_array.md` |
 | Guard rings (p+ substrate, n+ in n-well, double), tap strip, six ring cells | `layout/guard_ring.tcl` | DRC and LVS in sign-off, see `doc/guard_rings.md` |
 | Guard-ring check on the built GDS | `checks/guard_rings.py` | `make check-rings`, in `make test` |
-| Generator sweep, 16 mirror and 7 pair sizes that no cell uses | `layout/sweep.tcl` | DRC and LVS in sign-off |
+| Generator sweep, 16 mirror, 7 switch, 8 MiM array and 7 pair sizes that no cell uses | `layout/sweep.tcl` | DRC and LVS in sign-off |
 | Electro-thermal bolometer model on the vanadium-oxide thermistor law, pixel and reference | `model/bolometer.sp` | pytest against closed forms at -40, 27 and 85 C |
 | Column sizing: the band table and the mirror sizes, with their asserts | `sizing/`, `doc/sizing.md` | `make sizing`, in `make test` |
 | Trim calibration, the four-sample cubic fit | `sizing/calibration.py` | pytest |
 | Mirror benches | `bench/cascode_mirror.sp`, `bench/cascode_mirror_mc.sp` | both mirror rows met, see `doc/cascode_mirror.md` |
 | Pair offset bench | `bench/pair_mc.sp` | pair_offset row met |
+| Switch pedestal and MiM array benches | `bench/switch_pedestal.sp`, `bench/mim_array.sp` | switch_pedestal and mim_ratio_error rows met |
+| Dummy-ratio study of the precharge switch | `doc/studies/switch/` | a script with its plot |
 | Design review table | `doc/design_review.rst` | |
 
 Everything else in the plan is still open and listed in `signoff/pending`.

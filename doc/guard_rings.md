@@ -42,7 +42,7 @@ All six are clean in signoff's DRC (KLayout and Magic) and LVS, and the areas ar
 
 ## The guard-ring check
 
-`checks/guard_rings.py` is our own layout check, in KLayout Python on the built GDS. `make check-rings` runs it on every built cell except the ring cells, whose probe device is no matched structure, and `make test` runs it before sign-off.
+`checks/guard_rings.py` is our own layout check, in KLayout Python on the built GDS. `make check-rings` runs it on every built cell except the ring cells, whose probe device is no matched structure, and `make test` runs it before sign-off. The MiM arrays hold no device, and the check prints `no devices` for each of them without failing, so an array that gained a device would be checked like any other cell.
 
 Each transistor primitive of the library is one matched structure with its dummies, so the check needs no marker. It flattens the cell, so a structure placed as an instance with its ring drawn in the parent is checked like a flat one, and it finds the MOS gates (poly over diff). Gates outside an n-well are nfets and need a p+ substrate ring, gates inside one are pfets and need an n+ ring in the well. A diffusion that carries such gates is a device diffusion.
 
