@@ -64,7 +64,7 @@ Magic's extraction has no coupling from metal4 to the MiM's top plate. It books 
 | ss_cold_low, ff_cold_high (MiM high) | 2.3655 | 2.1696 | 2.8903 | 4.8201 | 6.9866 | 0.287 |
 | ff_hot_low, ss_hot_high (MiM low) | 1.8245 | 1.6828 | 2.2412 | 3.7382 | 5.4177 | 0.370 |
 
-These figures are from `signoff sim signoff/primitives.toml mim_array` on the extracted cell. The kit's model gives a unit of w x l um the capacitance 2 fF/um2 x (w + 0.15)(l + 0.15) at typical, which is an area term of 2 fF/um2 and a perimeter term of 0.15 fF/um. For C0 that is 10 x 2 x 10.15^2 = 2.0605 pF, and the extracted 2.0854 pF holds 24.9 fF of wiring to P0 besides. `tests/test_mim_array_bench.py` runs the bench on the schematic netlist and holds every group to the same hand figure within 0.5 % at typical, high and low MiM.
+These figures are the extracted cell's, from `signoff run signoff/primitives.toml` in `make test` for the ratio error and from `signoff sim signoff/primitives.toml mim_array` for the capacitances. The kit's model gives a unit of w x l um the capacitance 2 fF/um2 x (w + 0.15)(l + 0.15) at typical, which is an area term of 2 fF/um2 and a perimeter term of 0.15 fF/um. For C0 that is 10 x 2 x 10.15^2 = 2.0605 pF, and the extracted 2.0854 pF holds 24.9 fF of wiring to P0 besides. `tests/test_mim_array_bench.py` runs the bench on the schematic netlist and holds every group to the same hand figure within 0.5 % at typical, high and low MiM.
 
 The row `mim_ratio_error` in `signoff/primitives.toml` limits the figure to 1 %. A segment whose unit is off moves its band's C_int and responsivity by as much. The sizing keeps each band's lower edge 15 % over the specification's responsivity with the MiM at its high corner, for everything that it does not model, and the array may take 1 % of that. The same 1 % bounds the gain step at a band change against the nominal C_int ratio.
 

@@ -69,7 +69,7 @@ So the column uses 0.425, one dummy finger of 0.85 um. With 0.5 ns edges alone, 
 | ss_hot_high | 1064.2 | 47.9 | 22.2 |
 | ff_cold_high | 744.6 | 18.5 | 40.3 |
 
-These are from `signoff sim signoff/primitives.toml switch_pedestal` on the extracted cells. The row `switch_pedestal` needs 2 or more, so the worst corner, ss_hot_high, has a margin of 11 times. With dummies, the pedestal is at most 48 uV, half of the 0.1 mV that the plan allows for the whole systematic constant error at M17 in the hot band, and at most 55 uV over edges of 0.1 to 5 ns.
+These are the row's figures on the extracted cells from `signoff run signoff/primitives.toml` in `make test`, and `signoff sim signoff/primitives.toml switch_pedestal` prints the same. The row `switch_pedestal` needs 2 or more, so the worst corner, ss_hot_high, has a margin of 11 times. With dummies, the pedestal is at most 48 uV, half of the 0.1 mV that the plan allows for the whole systematic constant error at M17 in the hot band, and at most 55 uV over edges of 0.1 to 5 ns.
 
 The planted fault `switch_dummies_removed` lists the column's switch with `dummy none`, so it is drawn exactly as the reference cell, and the bench reads a rejection of 1.0 at every corner.
 
