@@ -63,12 +63,12 @@ lappend trevet_cells {*}{
     trevet_ring_double_small ring {type double w 2 h 2}
     trevet_ring_double_large ring {type double w 120 h 40 ring 1}
 }
-# The switches and the MiM array take the architecture's design point until
-# the ramp sizing writes C0 and the switch sizes to sizing/column.params. The
-# C0 precharge switch is a pfet, because it pulls X to VDD and a pfet there
-# has all of VDD as gate drive; the integrator's reset switch sits near VCM,
-# where an nfet has the drive. The reference cell without dummies shares every
-# other argument with the column's switch, for the pedestal bench.
+# The switches and C0 take the architecture's design point until the ramp
+# sizing writes them to sizing/column.params. The C0 precharge switch is a
+# pfet, because it pulls X to VDD and a pfet there has all of VDD as gate
+# drive; the integrator's reset switch sits near VCM, where an nfet has the
+# drive. The reference cell without dummies shares every other argument with
+# the column's switch, for the pedestal bench.
 lappend trevet_cells {*}{
     trevet_switch_p_col   switch {device pfet_01v8 w 2 l 0.15 fingers 2 dummy hold ratio 0.425}
     trevet_switch_p_bare  switch {device pfet_01v8 w 2 l 0.15 fingers 2 dummy none ratio 0.425}

@@ -24,8 +24,34 @@ def tcl(script, prelude=""):
     return result.returncode == 0, result.stdout + result.stderr
 
 
+# argument checks of any generator, shared by the generators' tests
+
+def replaced(base, key, value):
+    """The parameter list `base` with `key` set to `value`; a braced value stays one item."""
+    items = re.findall(r"\{[^{}]*\}|\S+", base)
+    pairs = dict(zip(items[0::2], items[1::2]))
+    pairs[key] = value
+    return " ".join(f"{k} {v}" for k, v in pairs.items())
+
+
+def generator_check(generator, parameters):
+    return tcl(f"puts [trevet::{generator}_check {{{parameters}}}]")
+
+
+def assert_refused(generator, parameters, words):
+    ok, output = generator_check(generator, parameters)
+    assert not ok, f"accepted: {parameters}"
+    assert output.startswith("trevet: "), output
+    assert words in output, output
+
+
+def assert_accepted(generator, parameters):
+    ok, output = generator_check(generator, parameters)
+    assert ok, output
+
+
 def check(parameters):
-    return tcl(f"puts [trevet::cascode_mirror_check {{{parameters}}}]")
+    return generator_check("cascode_mirror", parameters)
 
 
 def plan(parameters):
@@ -36,17 +62,11 @@ def plan(parameters):
 
 
 def with_value(key, value, base=COLUMN_N):
-    fields = base.split()
-    pairs = dict(zip(fields[0::2], fields[1::2]))
-    pairs[key] = value
-    return " ".join(f"{k} {v}" for k, v in pairs.items())
+    return replaced(base, key, value)
 
 
 def refused(parameters, words):
-    ok, output = check(parameters)
-    assert not ok, f"accepted: {parameters}"
-    assert output.startswith("trevet: "), output
-    assert words in output, output
+    assert_refused("cascode_mirror", parameters, words)
 
 
 # finger and length limits: just inside passes, just past fails

@@ -1,11 +1,11 @@
 """Unit MiM array generator: bounds, patterns and plates, netlists and drawn geometry."""
 
-import re
 from collections import Counter
 
 import pytest
 
-from test_layout_generator import ROOT, assert_whole_cuts, drawn, tcl
+from test_layout_generator import (ROOT, assert_accepted, assert_refused, assert_whole_cuts, drawn, generator_check,
+                                   replaced, tcl)
 
 COLUMN = ("w 10 l 10 pattern {zzzzzzzzzz cdadacdacb cabda-adcd dabcdcacda} "
           "groups {z C0 a S0 b S1 c S2 d S3} plates {z P0 a PI b PI c PI d PI}")
@@ -22,31 +22,20 @@ SURROUND = 0.14  # capm.3
 EPS = 1e-6
 
 
-def words(parameters):
-    return re.findall(r"\{[^{}]*\}|\S+", parameters)
-
-
 def with_value(key, value, base=SMALL):
-    items = words(base)
-    pairs = dict(zip(items[0::2], items[1::2]))
-    pairs[key] = value
-    return " ".join(f"{k} {v}" for k, v in pairs.items())
+    return replaced(base, key, value)
 
 
 def check(parameters):
-    return tcl(f"puts [trevet::mim_array_check {{{parameters}}}]")
+    return generator_check("mim_array", parameters)
 
 
 def refused(parameters, text):
-    ok, output = check(parameters)
-    assert not ok, f"accepted: {parameters}"
-    assert output.startswith("trevet: "), output
-    assert text in output, output
+    assert_refused("mim_array", parameters, text)
 
 
 def accepted(parameters):
-    ok, output = check(parameters)
-    assert ok, output
+    assert_accepted("mim_array", parameters)
 
 
 def checked(parameters):

@@ -4,14 +4,15 @@ import re
 
 import pytest
 
-from test_layout_generator import ROOT, assert_whole_cuts, drawn, tcl
+from test_layout_generator import (ROOT, assert_accepted, assert_refused, assert_whole_cuts, drawn, generator_check,
+                                   replaced, tcl)
 
 COLUMN = "device nfet_01v8_lvt w 4 l 2 units 2 pattern cross guard double"
 SINGLE = "device nfet_01v8 w 4 l 1 units 2 pattern abba"
 
 
 def check(parameters):
-    return tcl(f"puts [trevet::pair_check {{{parameters}}}]")
+    return generator_check("pair", parameters)
 
 
 def plan(parameters):
@@ -23,22 +24,15 @@ def plan(parameters):
 
 
 def with_value(key, value, base=SINGLE):
-    fields = base.split()
-    pairs = dict(zip(fields[0::2], fields[1::2]))
-    pairs[key] = value
-    return " ".join(f"{k} {v}" for k, v in pairs.items())
+    return replaced(base, key, value)
 
 
 def refused(parameters, words):
-    ok, output = check(parameters)
-    assert not ok, f"accepted: {parameters}"
-    assert output.startswith("trevet: "), output
-    assert words in output, output
+    assert_refused("pair", parameters, words)
 
 
 def accepted(parameters):
-    ok, output = check(parameters)
-    assert ok, output
+    assert_accepted("pair", parameters)
 
 
 # argument bounds: just inside passes, just past fails

@@ -4,7 +4,8 @@ import re
 
 import pytest
 
-from test_layout_generator import ROOT, STUBS, assert_whole_cuts, drawn, tcl
+from test_layout_generator import (ROOT, STUBS, assert_accepted, assert_refused, assert_whole_cuts, drawn, generator_check,
+                                   replaced, tcl)
 
 C0 = "device pfet_01v8 w 2 l 0.15 fingers 2 dummy hold ratio 0.5"
 RESET = "device nfet_01v8 w 2 l 0.15 fingers 2 dummy hold ratio 0.5"
@@ -33,25 +34,19 @@ def fields(parameters):
 
 
 def with_value(key, value, base=C0):
-    pairs = fields(base)
-    pairs[key] = value
-    return " ".join(f"{k} {v}" for k, v in pairs.items())
+    return replaced(base, key, value)
 
 
 def check(parameters):
-    return tcl(f"puts [trevet::switch_check {{{parameters}}}]")
+    return generator_check("switch", parameters)
 
 
 def refused(parameters, words):
-    ok, output = check(parameters)
-    assert not ok, f"accepted: {parameters}"
-    assert output.startswith("trevet: "), output
-    assert words in output, output
+    assert_refused("switch", parameters, words)
 
 
 def accepted(parameters):
-    ok, output = check(parameters)
-    assert ok, output
+    assert_accepted("switch", parameters)
 
 
 def plan(parameters, key):

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from spice_run import bench_deck, clean, figures, model_library, ngspice
+from test_mim_array_bench import mim_array
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "bench" / "switch_pedestal.sp"
@@ -52,29 +53,6 @@ def switch(name, dummy="B GD B", dummy_width=1, gate="G", hold="B", model=PFET, 
 
 def good_switches():
     return switch(WITH_DUMMIES), switch(BARE, dummy=None)
-
-
-PATTERN = ("zzzzzzzzzz", "cdadacdacb", "cabda-adcd", "dabcdcacda")
-GROUPS = {"z": "C0", "a": "S0", "b": "S1", "c": "S2", "d": "S3"}
-
-
-def mim_array():
-    """The column's array with a ring of dummy units; the dummies of the top row sit on P0."""
-    columns = len(PATTERN[0]) + 2
-    rows = [("-" * columns, "P0"), *((f"-{row}-", "P0" if "z" in row else "PI") for row in PATTERN),
-            ("-" * columns, "PI")]
-    lines = [f".subckt {ARRAY} C0 S0 S1 S2 S3 P0 PI"]
-    live = dummy = 0
-    for keys, plate in rows:
-        for key in keys:
-            if key == "-":
-                dummy += 1
-                lines.append(f"XD{dummy} {plate} {plate} {MIM} W=10 L=10")
-            else:
-                live += 1
-                lines.append(f"XC{live} {GROUPS[key]} {plate} {MIM} W=10 L=10")
-    lines.append(f".ends {ARRAY}")
-    return "\n".join(lines) + "\n"
 
 
 def cell_files(folder, with_dummies, bare, array=None):
