@@ -12,7 +12,7 @@ state when the covering test or figure exists.
 These parts exist now: the bolometer model (``tests/test_bolometer.py``), the
 cascode mirror, the common-centroid pair, the switch with its dummies, the unit
 MiM array and the guard rings with their sign-off rows and checks, the column
-sizing (``sizing/``, run by ``make sizing``) and the
+sizing with the ramp (``sizing/``, run by ``make sizing``) and the
 trim calibration fit (``sizing/calibration.py``, ``tests/test_calibration.py``).
 
 First review
@@ -40,7 +40,9 @@ First review
      - Sizing script check that every pfet has V_SG of at least
        \|V_th\| + 0.2 V at ss, -40 C and 1.62 V. ``pixel_read.reduction`` at
        every corner.
-     - not built
+     - The sizing part is covered: M17 and its replica keep 0.30 V over
+       \|V_th\| at ss -40 C and 0.48 V at ff 85 C (``doc/sizing.md``). The
+       bench is not built.
    * - 2
      - C0 was precharged to mirror A's input, which carries no current in
        phi1 and sags from 0.69 to 0.40 V within 0.64 us at tt. M17 then
@@ -78,7 +80,10 @@ First review
        corners' spread. The sizing script asserts that 2x lies outside the
        span at every corner, which leaves about 3x with the fault.
      - ``column:faults:ramp_w_halved`` on ``spec:selfheat_reduction``.
-     - not built
+     - The sizing part is covered: a doubled I0 lies above code 63 at every
+       signoff corner, by 1.0 % at the hot corners. The span does not cover
+       3 sigma of the copies at every corner pairing in the cool, room and
+       hot bands, which the sizing lists as misses. The fault is not built.
    * - 6
      - Without the charge-injection dummies the offset moves by only 0.25 to
        0.5 mV, which the 5 mV offset row cannot see, and the design may not be
@@ -337,7 +342,8 @@ numbering.
      - One leg of about 1 uA from mirror A and a ratioed, trimmed splitter
        that dumps the rest.
      - The ``splitter`` bench: ratios, span and settling from the phi2 edge.
-     - not built
+     - Sized: a copy leg of 0.5 to 1 uA and a two-stage splitter
+       (``doc/sizing.md``, Ramp). The bench is not built.
    * - 18
      - No capacitance was given at IPIX, IREF or VOUT. 2 pF at IPIX puts a
        0.8 MHz pole in amplifier A's loop, about 10 degrees of margin, and
@@ -383,7 +389,9 @@ numbering.
        0.3 mV for 3 sigma.
      - The ramp sizing's asserts in every band; the spread study at
        ss_cold_low.
-     - not built (the ramp sizing)
+     - The sizing part is covered: the swing is 29.3 to 49.5 mV at every
+       band edge and the constant error 0.105 mV for a 3-sigma column. The
+       study is not built.
    * - 22
      - With the MiM 12.6 % high, the responsivity falls to 0.94 mV/nW at the
        hot band's 50 C edge (0.6 V) and 0.99 mV/nW at the room band's 0 C
@@ -403,7 +411,8 @@ numbering.
        C dV / I0 of 30 ns or less, and the I0 path kept near its phi2 current
        in phi1.
      - ``ramp_start.delay_ns``; the splitter's settling.
-     - not built
+     - Estimated in the sizing: 23.6 ns at ss -40 C in the cold band for the
+       nominal pixel, with the keep-alive. The bench is not built.
 
 The same round checked and kept the thermistor arithmetic (B = 1802 K,
 561 kOhm and 2.23 uA at -40 C), 71 uA of supply at the room band's top edge,
@@ -467,7 +476,8 @@ not built yet.
      - An allowance per block, and the sizing carries each block's real
        current.
      - The sizing's supply assert; ``pixel_read.idd_ua``.
-     - not built (ramp sizing, subtraction circuit)
+     - The sizing part is covered: 86.5 uA at the hot 85 C edge with the copy
+       leg, the keep-alive and the allowances. The bench is not built.
    * - 27
      - The swing on C0 moves with I_pix \|alpha\| across a band, by up to 1.77
        times in the room band against a window of 1.67, and I0 is about the
@@ -476,7 +486,9 @@ not built yet.
      - Band edges balanced, I0 from C0, the swing and t_ramp, and the start
        from the I0 path's keep-alive.
      - The ramp sizing's asserts.
-     - not built (ramp sizing)
+     - covered by the sizing, with one listed miss: the room band's 0 C edge
+       reads 29.3 mV, because the cold band cannot widen without missing the
+       noise assert (``doc/studies/sizing/ramp.md``).
    * - 28
      - The parts not built yet add about 1.2 mV rms at the hot 85 C edge, and
        the planned CI figure would miss the bolometers' Johnson noise and the
@@ -485,7 +497,9 @@ not built yet.
      - The post script adds both, and the mirrors with kT/C get at most
        2.9 mV in the sizing.
      - ``noise.vout_rms_mv``; the sizing's noise assert.
-     - not built (column mirrors, noise bench)
+     - The sizing part is covered: with the ramp's terms and the bolometers'
+       Johnson noise the estimate is 3.131 mV at the hot 85 C edge against
+       3.2 mV. The noise bench is not built.
    * - 29
      - The column-size mirrors take 14,900 um2 of the 20,000 um2.
      - serious
@@ -501,7 +515,8 @@ not built yet.
        at every band edge.
      - The sizing's offset assert; ``pixel_read.offset_mv``;
        ``ramp_start_hot`` and ``splitter_settling_hot``.
-     - not built (ramp sizing, splitter)
+     - The sizing part is covered: 4.33 mV at the hot 85 C edge, with a start
+       of 18.4 ns at the hot corners. The benches are not built.
    * - 31
      - The reduction over the pixel spread falls to 9.6x at the room band's
        0 C edge, where the swing is smallest.
@@ -509,7 +524,8 @@ not built yet.
      - The constant error at M17 is budgeted at 0.2 mV for a 3-sigma column,
        and the spread study adds that edge.
      - The sizing's reduction assert; the spread study.
-     - not built (ramp sizing)
+     - The sizing part is covered: 12.7x or more at every band edge. The
+       study is not built.
    * - 32
      - On a machine whose Python is the distribution's own, ``.ci/run``
        stopped at ``pip install`` and ``make test`` found no pytest.

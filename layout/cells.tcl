@@ -63,8 +63,8 @@ lappend trevet_cells {*}{
     trevet_ring_double_small ring {type double w 2 h 2}
     trevet_ring_double_large ring {type double w 120 h 40 ring 1}
 }
-# The switches and C0 take the architecture's design point until the ramp
-# sizing writes them to sizing/column.params. The C0 precharge switch is a
+# The switches keep the sizes of the switch study; the ramp sizing runs the
+# precharge switch's schematic at those sizes. The C0 precharge switch is a
 # pfet, because it pulls X to VDD and a pfet there has all of VDD as gate
 # drive; the integrator's reset switch sits near VCM, where an nfet has the
 # drive. The reference cell without dummies shares every other argument with
@@ -82,7 +82,7 @@ lappend trevet_cells {*}{
 # BAND adds in turn on a common plate. Each segment's tracks run the full
 # length of every row it occupies, so S1's three units share one row, which
 # keeps every segment near the same wiring a unit. The unit size comes from
-# the sizing, and the segments must add up to its band table.
+# the sizing, and the segments and C0 must add up to its band table.
 proc trevet_mim_column {pattern groups plates} {
     set keys [dict create]
     dict for {key name} $groups {dict set keys $name $key}
@@ -94,6 +94,11 @@ proc trevet_mim_column {pattern groups plates} {
         if {$total != $units} {
             error "trevet: trevet_mim_col gives the $band band $total units of C_int, where the sizing has $units"
         }
+    }
+    set c0 [regexp -all [dict get $keys C0] [join $pattern ""]]
+    set sized [lindex [trevet_sizing {c0 c0_units}] 1]
+    if {$c0 != $sized} {
+        error "trevet: trevet_mim_col holds $c0 units of C0, where the sizing has $sized"
     }
     return [list {*}[trevet_sizing {w mim_unit_w l mim_unit_l}] pattern $pattern groups $groups plates $plates]
 }

@@ -385,3 +385,16 @@ def test_mim_column_without_a_band_in_the_sizing(tmp_path):
     result = mim_column_netlist(tmp_path, drop="band_hot_cint_units")
     assert result.returncode != 0
     assert "column.params has no band_hot_cint_units" in result.stderr
+
+
+@pytest.mark.parametrize("units", ["9", "11"])
+def test_mim_column_must_hold_the_sized_c0(tmp_path, units):
+    result = mim_column_netlist(tmp_path, replace={"c0_units": units})
+    assert result.returncode != 0
+    assert f"trevet_mim_col holds 10 units of C0, where the sizing has {units}" in result.stderr
+
+
+def test_mim_column_without_c0_in_the_sizing(tmp_path):
+    result = mim_column_netlist(tmp_path, drop="c0_units")
+    assert result.returncode != 0
+    assert "column.params has no c0_units" in result.stderr
