@@ -522,6 +522,23 @@ def size_ramp(design, bands, pixel, mim, figures, ramp_figures, mirror_of_point,
     current)` gives the mirrors' figures there; `check(...)` makes one assert."""
     checks = []
     t_ramp, integration, delay = ramp_time(), window(), reset_delay()
+
+    # every run the asserts need must be there; a missing one is a failure, not a skip
+    wanted = {(band.name, "ss_low_edge") for band in bands} | {(band, corner) for corner, band, _ in START_CORNERS}
+    missing = sorted(wanted - set(ramp_figures["starts"]))
+    if missing:
+        raise SizingError(f"no start run for {', '.join(' '.join(key) for key in missing)}")
+    missing = sorted(set(SIGNOFF_CORNERS) - set(ramp_figures["pedestals"]))
+    if missing:
+        raise SizingError(f"no pedestal run at {', '.join(missing)}")
+    for band in bands:
+        series = int(design[f"{band.name}_ramp_series"])
+        for temperature in (band.low, band.high):
+            if (band.name, temperature) not in ramp_figures["splitter"]:
+                raise SizingError(f"no splitter operating point at {band.name} {temperature:g} C")
+            for process in PROCESSES:
+                if (temperature, series) not in ramp_figures["strings"].get(process, {}):
+                    raise SizingError(f"no string grid for {series} in series at {process} {temperature:g} C")
     c0 = {corner: design["c0_units"] * mim[corner] for corner in ("nominal", "high", "low")}
     strings = ramp_figures["strings"]
     splitter = ramp_figures["splitter"]
