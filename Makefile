@@ -72,8 +72,11 @@ sizing-update: sizing-run
 	cp $(BUILD)/sizing/column.params sizing/column.params
 	cp $(BUILD)/sizing/sizing.md doc/sizing.md
 
+# pytest-xdist workers; each keeps its own run folders under pytest's temporary root
+PYTEST_WORKERS ?= 2
+
 unit: venv
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(PYTEST_WORKERS) tests
 
 check-rings: layout venv
 	$(PYTHON) checks/guard_rings.py $(RING_CHECKED)
