@@ -10,7 +10,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from sizing import kit
+from sizing import kit, library
 from sizing.params import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -72,34 +72,9 @@ def source_cell(path=SOURCE):
 
 # model library
 
-def _section(path, name):
-    """A section of the combined library, with whole paths, the sections it calls written out."""
-    found = re.search(rf"(?ms)^\.lib {re.escape(name)}[ \t]*$(.*?)^\.endl", path.read_text())
-    if not found:
-        raise SizingError(f"no section {name} in {path}")
-    for line in found.group(1).splitlines():
-        words = [word.strip("\"'") for word in line.split()]
-        if line.startswith(".lib "):
-            yield from _section(path.parent / words[1], words[2])
-        elif line.startswith(".include "):
-            yield f'.include "{path.parent / words[1]}"'
-        elif line.startswith("."):
-            yield line
-
-
 def models(corner):
-    """The kit's cards for the corner. The combined library pairs its resistor corners with tt
-    devices only, so for ss or ff with res low or high the process section is written out and
-    its passive parameter files swapped, as sign-off does."""
-    lines = list(_section(kit.kit_root() / "sky130.lib.spice", corner["process"]))
-    if corner["res"] != "typ":
-        text = "\n".join(lines)
-        if "res_nom" not in text or "res_typical__cap_typical" not in text:
-            raise SizingError(f"section {corner['process']} names no passive corner to swap")
-        text = text.replace("res_nom", f"res_{corner['res']}").replace("cap_nom", f"cap_{corner['cap']}")
-        text = text.replace("res_typical__cap_typical", f"res_{corner['res']}__cap_{corner['cap']}")
-        lines = text.split("\n")
-    return lines
+    """The kit's cards for the corner, as sign-off supplies them."""
+    return library.corner_lines(corner["process"], corner["res"], corner["cap"])
 
 
 def sheet_parameter(device):

@@ -6,6 +6,7 @@ import subprocess
 from pathlib import Path
 
 from sizing.kit import FAILED as ERROR, SPICEINIT, VALUE
+from sizing.library import section_lines
 
 
 def model_library():
@@ -37,7 +38,8 @@ def clean(status, log):
 
 def bench_deck(source, cells, includes, section=None, seed=None):
     """The bench with its .include lines, of which it must hold `includes`, replaced by the given cells,
-    and its .lib line by the kit's library in `section` ("own" for the deck's own section) or by none."""
+    and its .lib line by the cards of the kit's library section `section` ("own" for the deck's own
+    section), written out because a .lib line costs some 10 s a run, or by none."""
     lines = source.read_text().splitlines()
     kept, libraries, found = [], 0, 0
     for line in lines[1:]:
@@ -46,7 +48,7 @@ def bench_deck(source, cells, includes, section=None, seed=None):
         if keyword == ".lib":
             libraries += 1
             if section:
-                kept.append(f'.lib "{model_library()}" {words[-1] if section == "own" else section}')
+                kept += section_lines(words[-1] if section == "own" else section)
             if seed:
                 kept.append(f".option seed={seed}")
         elif keyword == ".include":
