@@ -21,11 +21,11 @@ Every port is labelled on metal in the top cell: IN, OUT, G and CG on metal2 bus
 | Argument | Meaning | Default | Accepted |
 |---|---|---|---|
 | device | nfet_01v8, nfet_01v8_lvt, pfet_01v8 or pfet_01v8_lvt | nfet_01v8 | |
-| w, l | unit width and length of the main devices, in um | 5, 10 | w/2 at least 0.42 and on the 0.005 um grid; l from the device minimum to 20 |
-| wc, lc | unit width and length of the cascodes | 5, 1 | as w and l |
-| nin | units in the input leg | 2 | 1 to 1000 |
+| w, l | unit width and length of the main devices, in um | 5, 10 | w/2 at least 0.42 and on the 0.005 um grid, w at most 55.67 um less the ring width (latch-up); l from the device minimum to 20, on the grid |
+| wc, lc | unit width and length of the cascodes | 5, 1 | as w and l, but wc at most 54.63 um less the ring width (latch-up) |
+| nin | units in the input leg | 2 | 1 to 1000, with the whole cell at most 400 um wide |
 | ratio | output units over input units, an integer | 1 | 1 to 1000 |
-| pattern | cc (common centroid) or id (interdigitated) | cc | |
+| pattern | cc (common centroid) or id (interdigitated) | cc | cc needs nin or nin x ratio even |
 | dummies | dummy fingers at each end of the main row | 1 | 1 to 8 |
 | ring | guard ring width, in um | 0.41 | 0.41 to 2.5, on the grid |
 
@@ -39,10 +39,10 @@ The check refuses, with a message that starts with `trevet:` and names the value
 - a value that is not a plain decimal number (Inf, NaN, hex, an empty string), and whole numbers with a fraction; a leading zero is read as decimal, never as octal;
 - a finger or length off the 0.005 um grid, or outside the bounds in the table;
 - a common-centroid ratio with both legs odd;
-- a cell wider than 400 um, counted over the whole drawing with dummies, dummy islands and ring;
+- a cell wider than the table allows, counted over the whole drawing with dummies, dummy islands and ring;
 - any diffusion more than 14.9 um from a tap contact, which is Magic's reach for LU.2 and LU.3 (14.915 um) less a margin.
 
-The last bound takes the place of a limit on w. The reach is the larger of two figures: the middle of the main row between the ring's bottom contacts and the strip, and the middle of the cascode row between the strip and the ring's top contacts. With the default ring this allows w up to 55.26 um and wc up to 54.22 um. A wider ring moves its contacts out, so a 2.5 um ring allows wc up to 52.12 um. A cell drawn just past either edge, with the check relaxed, fails LU.2 or LU.3 in Magic (probe at 15.33 and 15.37 um), and the sweep holds a cell at each edge that passes. A ring is at most 2.5 um wide, because metal1 over 3 um wide brings met1.3a spacing to the dummy straps that join it.
+The last bound sets the limits on w and wc in the table. The reach is the larger of two figures: the middle of the main row between the ring's bottom contacts and the strip, (2.05 + w/2 + e) / 2 um, and the middle of the cascode row between the strip and the ring's top contacts, (2.57 + wc/2 + e) / 2 um. Here e is the distance from the ring's inner edge out to the inner edge of its contact row, (r - 0.17) / 2 um for a ring of width r, rounded up to the grid, so a wider ring moves its contacts out. With the default ring w can be 55.26 um and wc 54.22 um, with a 1 um ring 54.67 and 53.63 um, and with a 2.5 um ring 53.17 and 52.13 um. A cell drawn just past either edge, with the check relaxed, fails LU.2 or LU.3 in Magic (probe at 15.33 and 15.37 um). The sweep holds a cell that passes at the main row's edge with the default ring, and one with a 2.5 um ring whose wc of 52.12 um lies a grid step inside the cascode row's edge. A ring is at most 2.5 um wide, because metal1 over 3 um wide brings met1.3a spacing to the dummy straps that join it.
 
 Cell names must be a letter and then up to 63 letters, digits or underscores, which Magic, GDS and SPICE all take whole. The netlist procedure and the build check the name.
 
@@ -52,7 +52,7 @@ Cell names must be a letter and then up to 63 letters, digits or underscores, wh
 
 `make` draws every cell of `layout/cells.tcl` in one Magic run (`layout/build.tcl`) and writes each netlist with `layout/netlist.tcl`. The build checks every cell before it draws any, deletes a cell's old GDS and .mag before it draws it, and turns any Tcl error into exit 1. A cell whose generator lacks its check, draw or netlist procedure is refused by name (`trevet: cell NAME has no generator 'GEN'`) before the build or the netlist script writes anything. Magic only prints a complaint for an unknown layer or a coordinate that it cannot parse, so `layout/check_log.tcl` reads the log and fails on any line that the build did not print itself. DRC is left to signoff.
 
-A failed run leaves no GDS or .mag behind, including those of cells drawn before the error. The build deletes every cell it has drawn before it exits 1, and the Makefile removes the GDS and .mag of every cell when Magic or the log check fails. Three planted faults guard this, as `make layout` on a patched copy. In `draw_error_after_check` the first cell fails to draw, in `draw_error_in_last_cell` the last cell fails once all the others are written, and in `draw_unknown_layer` Magic only complains in the log. All three are in `tests/faults/`, are [[fault]] entries of `signoff/primitives.toml` and are run again by `tests/test_layout_build.py`.
+A failed run leaves no GDS or .mag behind, including those of cells drawn before the error. The build deletes every cell it has drawn before it exits 1, and the Makefile removes the GDS and .mag of every cell when Magic or the log check fails. Three planted faults guard this, as `make layout` on a patched copy. In `draw_error_after_check` the first cell fails to draw, in `draw_error_in_last_cell` the last cell fails once all the others are written, and in `draw_unknown_layer` Magic only complains in the log. All three are in `tests/faults/`, are [[fault]] entries of `signoff/primitives.toml` and are run again by `tests/test_layout_build.py`, the unknown layer on the two column mirrors alone. A fourth, `gds_write_fails_in_last_cell`, sends the last cell's GDS to a folder that does not exist once its .mag is saved. `tests/test_layout_build.py` runs Magic on the build of a patched copy directly and finds no file of either cell, because the Makefile's own clean-up would hide a build that kept the failed cell's .mag.
 
 The build, the netlist script and `layout/list_cells.tcl` read the cell list from the file that `TREVET_CELLS_FILE` names, when it is set, so the tests draw and netlist a list of their own in the same way.
 

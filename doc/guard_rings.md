@@ -4,7 +4,13 @@ Every matched structure of the library sits inside a closed guard ring. The ring
 
 ## Ring types
 
-`trevet::guard_ring_draw TYPE x1 y1 x2 y2 ?width?` draws a closed ring whose inner edge is the box, with a contact row, li and metal1 along all four sides, and returns the outer edge of what it drew. The width is 0.41 um by default and at most 2.5 um, and the box is at least 0.84 um on each side.
+`trevet::guard_ring_draw TYPE x1 y1 x2 y2 ?width?` draws a closed ring whose inner edge is the box, with a contact row, li and metal1 along all four sides, and returns the outer edge of what it drew. It checks its arguments first and refuses, with a message that starts with `trevet:`, any outside the table.
+
+| Argument | Meaning | Default | Accepted |
+|---|---|---|---|
+| TYPE | psub, nwell or double (below) | | |
+| x1 y1 x2 y2 | the ring's inner edge, in um | | on the 0.005 um grid, at least 0.84 um apart in x and in y |
+| width | width of the ring, and of each ring of a double one, in um | 0.41 | 0.41 to 2.5, on the grid |
 
 | Type | Ring | Encloses | Used by |
 |---|---|---|---|
@@ -27,7 +33,15 @@ A tap strip (`trevet::tap_strip`) runs across a structure between two rows of de
 
 ## Ring cells
 
-The ring cells put each ring type around a box of 2 x 2 um and one of 120 x 40 um (ring 1 um wide). A ring alone has no device, and signoff's LVS refuses a schematic without one, so each box holds one minimum probe device (W 0.42 um, L 0.15 um) in its lower left corner: an nfet_01v8 in the psub and double rings, a pfet_01v8 in the n-well ring. Its body reaches the ring's port only through the ring, so LVS sees that the ring is connected. The probe's D, G and S are ports on li, the rings' VSS and VDD on the metal1 of their bottom sides.
+The ring cells put each ring type around a box of 2 x 2 um and one of 120 x 40 um (ring 1 um wide). Their generator is `trevet::ring_defaults`, `_check`, `_draw` and `_netlist` in `layout/guard_ring.tcl`.
+
+| Argument | Meaning | Default | Accepted |
+|---|---|---|---|
+| type | psub, nwell or double | psub | |
+| w, h | the box inside the ring, in um | 5, 5 | 2 to 400, on the 0.005 um grid |
+| ring | ring width, in um | 0.41 | 0.41 to 2.5, on the grid |
+
+The 400 um bounds the box alone, and the rings and their well lie outside it. A ring alone has no device, and signoff's LVS refuses a schematic without one, so each box holds one minimum probe device (W 0.42 um, L 0.15 um) in its lower left corner: an nfet_01v8 in the psub and double rings, a pfet_01v8 in the n-well ring. Its body reaches the ring's port only through the ring, so LVS sees that the ring is connected. The probe's D, G and S are ports on li, the rings' VSS and VDD on the metal1 of their bottom sides.
 
 | Cell | Type | Box (um) | Ring (um) | Ports | Area (um2) |
 |---|---|---|---|---|---|

@@ -18,14 +18,16 @@ In the column's array the ports are C0, S0, S1, S2 and S3 (top plates), then P0 
 | Argument | Meaning | Default | Accepted |
 |---|---|---|---|
 | w, l | capm size of a unit, in um | 10, 10 | 1 to 30, on the grid; l also needs 0.7 um for each metal4 track of a row and one more |
-| pattern | rows top first, one character a unit: a group key, or `-` for an inner dummy | `ab` | rows of one length, each with a live unit |
-| groups | key and top-plate port pairs | `a P b N` | every key used, names that SPICE reads as distinct |
-| plates | key and bottom-plate port pairs | every group on plate B | one plate a row, a plate's rows together |
+| pattern | rows top first, one character a unit: a group key, or `-` for an inner dummy | `ab` | at least one row; rows of one length, each with a live unit; the whole array at most 400 um wide and 400 um tall |
+| groups | key and top-plate port pairs | `a P b N` | keys of one letter or digit, each given once and used in the pattern; names a letter and then up to 31 letters, digits or underscores, which SPICE reads as distinct |
+| plates | key and bottom-plate port pairs | every group on plate B | a plate for each group key and for no other key; names as for groups, none of them a group's name in SPICE and no two that differ in case alone; one plate a row, a plate's rows together |
 | dummies | width of the dummy ring, in units | 1 | 1 or 2 |
 
 Units stand at a pitch of w + 0.84 um in x (capm.2a). In y the pitch is l + 0.84 um inside a plate. Across a plate boundary it is l + 1.48 um, because a capm must keep 1.34 um from metal3 that is not its own plate (capm.11), and that plate's metal3 reaches 0.14 um past its own capm (capm.3).
 
 Over each row runs one metal4 track a group present in that row, 0.4 um wide, across every unit of the row and out to the right. A unit has its mimcc strip only under its own group's track, and every unit of a row is crossed by the same tracks. Right of the array a metal3 bus a group, 1.34 um clear of the last capm, joins that group's tracks through via3. The lowest slot of every row holds the dummies' ties: a dummy's mimcc strip sits there, under metal4 that reaches a via3 on the plate in the gap beside it, so a dummy's top is shorted to its own row's plate. The top dummy rows take the plate and the track slots of the first pattern row, the bottom ones those of the last. Nothing below metal3 is drawn.
+
+The 400 um limits count the whole drawing. Its width runs from the dummies' metal4 on the left to the last group's bus on the right, c (w + 0.84) + 0.82 + 0.8 g um for c columns, dummies included, and g groups. Its height is that of the rows and the gaps between them, with 0.14 um of metal3 plate above and below. At w = l = 30 um an array holds 12 units each way, dummies included, and 13 columns of two groups allow w up to 29.74 um.
 
 The netlist holds one cap_mim_m3_1 a unit, top plate first. Dummies appear with both ends on their plate, which LVS drops on both sides.
 

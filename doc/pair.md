@@ -21,12 +21,12 @@ GA, GB, DA, DB and S are labelled on metal2 buses along the first row, VSS and V
 | Argument | Meaning | Default | Accepted |
 |---|---|---|---|
 | device | nfet_01v8 or nfet_01v8_lvt | nfet_01v8_lvt | |
-| w, l | unit width and length, in um | 4, 2 | w/2 at least 0.42 and on the 0.005 um grid; l from 0.15 to 20, where the kit's model bins end |
-| units | units a side | 2 | an even number, 2 to 1000 |
+| w, l | unit width and length, in um | 4, 2 | w/2 at least 0.42 and on the 0.005 um grid, and w at most 49.88 um with the default ring, 48.70 um (abba) or 49.29 um (cross) with a 1 um ring, and 45.70 or 47.79 um with a 2.5 um ring (latch-up); l from 0.15 to 20, where the kit's model bins end, on the grid |
+| units | units a side | 2 | an even number, 2 to 1000, with the whole cell at most 400 um wide |
 | pattern | abba (one row) or cross (two rows) | abba | |
 | dummies | dummy fingers at each end of every row | 1 | 1 to 8 |
 | guard | psub (p+ ring) or double (p+ ring inside an n-well ring) | psub | |
-| ring | width of each ring, in um | 0.41 | 0.41 to 2.5 |
+| ring | width of each ring, in um | 0.41 | 0.41 to 2.5, on the grid |
 
 A unit is two fingers of w/2 sharing one drain, as in the mirror, so each side is `units` devices of width w. With `abba` one row holds ABBA repeated. With `cross` the first row holds the first `units` letters of ABBA repeated and the second row the same with A and B swapped, so two units a side give the cross-coupled quad:
 
@@ -40,7 +40,7 @@ Every source region is S, so the row never breaks. The dummies at each row end h
 
 The gates of side A run down to the GA poly bar and those of side B up to the GB bar. Between the row and the GA bar lie the DA and S metal2 buses, and between the row and the GB bar the S and DB buses, so each side's gates cross its own drain bus and the source bus and nothing else. In the column pair as extracted by `signoff extract signoff/primitives.toml trevet_pair_col`, the gate-to-drain capacitance is 8.95 fF on side A and 8.94 fF on side B, and the gate-to-VSS capacitance 10.6 and 11.9 fF. Both bars are contacted under the interior source regions, whose straps only go up and down to the S buses. The dummies' gates reach a shared poly pad under each row end and go on to the ring or the tap strip in li. In a cross the two rows are the same drawing stacked over a tap strip, which also ties the second row's dummies, and five metal1 lines right of the rows join their GA, DA, S, DB and GB buses.
 
-The check refuses, with a message that starts with `trevet:` and names the value, a pfet, an odd or single unit count, a value off the grid or outside the table, a drawing wider than 400 um with dummies, joins and rings, and any diffusion more than 14.9 um from a tap contact. A row's diffusion starts 2.6 um above the ring's inner edge and ends 2.02 um below the next one, so the reach is 2.43 um + w/4 with the default ring, and w can be at most 49.88 um.
+The check refuses, with a message that starts with `trevet:` and names the value, a pfet, an odd or single unit count, a value off the grid or outside the table, a drawing wider than the table allows, counted with dummies, joins and rings, and any diffusion more than 14.9 um from a tap contact. A row's diffusion starts 2.6 um above the ring's inner edge, or above the tap strip for the upper row of a cross, and ends 2.02 um below the next one. Let e be the distance from the ring's inner edge out to the inner edge of its contact row, (r - 0.17) / 2 um for a ring of width r, rounded up to the grid. An abba row lies between the ring's bottom and top contacts, so its reach is 2.31 + w/4 + e um. Each row of a cross has the ring's contacts on one side and the strip's on the other, so its reach is 2.37 + w/4 + e/2 um. Both are 2.43 + w/4 um with the default ring, and a wider ring costs an abba row twice as much w as a cross, which gives the limits in the table.
 
 `tests/test_pair_generator.py` holds a case just inside and just past every bound, a hand calculation of the width and the reach, the patterns and their centroids for 2 to 16 units in both layouts, the netlist's devices and ports, and a drawing run with Magic stubbed that asserts whole cuts, 0.05 um of poly around every poly contact, and one gate rectangle of l by w/2 for each device of the netlist.
 

@@ -23,15 +23,17 @@ A, B, G and GD are labelled on metal2 buses along the row, VDD or VSS on the rin
 | Argument | Meaning | Default | Accepted |
 |---|---|---|---|
 | device | nfet_01v8, nfet_01v8_lvt, pfet_01v8 or pfet_01v8_lvt | pfet_01v8 | |
-| w, l | total width and length of the main switch, in um | 2, 0.15 | w / fingers at least the device minimum and on the grid; l from the device minimum to 20 |
-| fingers | gate fingers of the main switch | 2 | 1 to 1000 |
+| w, l | total width and length of the main switch, in um | 2, 0.15 | w / fingers at least the device minimum and on the grid, and at most 25.76 um with the default ring, 25.17 um with a 1 um ring and 23.67 um with a 2.5 um ring (latch-up); l from the device minimum to 20, on the grid |
+| fingers | gate fingers of the main switch | 2 | 1 to 1000, with the whole cell at most 400 um wide |
 | dummy | hold, source, both or none | hold | |
-| ratio | each dummy's width over w | 0.5 | over 0 and at most 1; the dummy's fingers at least the device minimum and on the grid |
-| ring | guard ring width, in um | 0.41 | 0.41 to 2.5 |
+| ratio | each dummy's width over w | 0.5 | over 0 and at most 1; the dummy's fingers at least the device minimum, on the grid and no wider than the main fingers may be |
+| ring | guard ring width, in um | 0.41 | 0.41 to 2.5, on the grid |
 
 The main fingers run A g B g A, so every finger has one edge on A and one on B. A dummy has round(ratio x fingers) fingers, at least one, of equal width, with every region on its own side's net, and stands on its own diffusion island in the same row: the source dummy left of the main switch, the hold dummy right of it. At ratio 0.5 with two fingers, the hold dummy is one finger of w/2 with both edges on B, so its overlap on B equals the main switch's. The main gates run down to the G bar and the dummy gates up to the GD bar. Between the row and the G bar lies the A bus, and between the row and the GD bar the B bus. The GD bar keeps 1 um from the B bus. At the first spacing of 0.2 um the extracted wiring from GD to B in the column's cell was 0.33 fF, against 0.05 fF from G to B, which left -240 uV on C0 with a half-size dummy and cut the rejection to 2.3 at ss_cold_low. At 1 um it is 0.15 fF.
 
-`tests/test_switch_generator.py` holds a case just inside and just past every bound, the dummy fingers and widths for each placement, every finger's terminals in the netlist, the port list with and without dummies, and a drawing run with Magic stubbed that traces each gate's nets through the drawn shapes to the port labels.
+Two limits of the table hold for the drawing as a whole. The 400 um of width counts the whole cell: each island takes its fingers x (0.29 + l) + 0.29 um of the row, the islands stand 0.30 um apart, and the ring sits 0.45 um clear of the row on both sides, with 0.18 um of n-well outside it for a pfet. No diffusion may lie more than 14.9 um from a tap contact, which is Magic's reach for LU.2 and LU.3 less a margin, as in the mirror. The switch has no tap strip, so its row is reached from the contact rows of the ring's bottom and top sides alone. Its diffusion starts 1.5 um above the ring's inner edge at the bottom and ends 2.3 um below the inner edge at the top, and the inner edge of a ring's contact row lies e = (r - 0.17) / 2 um outside the ring's inner edge for a ring of width r, rounded up to the grid. The farthest diffusion is then 1.9 + h/2 + e um from a contact, where h is the tallest finger in the row, main or dummy, so h can be at most 26.17 - r um, rounded down to a multiple of 0.01 um, which gives the figures in the table. A wider switch needs more fingers.
+
+`tests/test_switch_generator.py` holds a case just inside and just past every bound, the dummy fingers and widths for each placement, every finger's terminals in the netlist, the port list with and without dummies, and a drawing run with Magic stubbed that traces each gate's nets through the drawn shapes to the port labels. On the same drawing of the column's two switches it measures the gap from the B bus to every shape on GD but the dummy gates, which must be at least 1 um, so a bar moved within a cell of the same height still fails.
 
 ## The column's switches
 
