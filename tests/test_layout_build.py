@@ -27,7 +27,7 @@ def cell_list(folder, cells, generators=""):
     return listing
 
 
-def magic_build(folder, cells, only=None, generators=""):
+def magic_build(folder, cells, only=None, generators="", script=ROOT / "layout" / "build.tcl"):
     """Builds the cells of a list written here; returns the result and the files written."""
     assert MAGICRC.is_file(), f"missing {MAGICRC}"
     listing = cell_list(folder, cells, generators)
@@ -35,8 +35,7 @@ def magic_build(folder, cells, only=None, generators=""):
     environment.pop("TREVET_CELLS", None)
     if only is not None:
         environment["TREVET_CELLS"] = only
-    result = subprocess.run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(MAGICRC),
-                             str(ROOT / "layout" / "build.tcl")],
+    result = subprocess.run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
                             cwd=folder, env=environment, capture_output=True, text=True,
                             timeout=300, stdin=subprocess.DEVNULL)
     return result
@@ -99,6 +98,34 @@ def test_build_removes_its_cells_after_a_failed_draw(tmp_path):
     assert "broken_mirror: draw failed: planted draw error" in result.stderr, result.stderr
     assert "trevet build: second_mirror written" in result.stdout, result.stdout
     assert written(tmp_path) == ["out/gds/other_cell.gds"]
+
+
+def faulty_layout(tmp_path, fault):
+    """A copy of layout/ with a planted fault applied."""
+    patch = ROOT / "tests" / "faults" / fault
+    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+    tree = tmp_path / "tree"
+    shutil.copytree(ROOT / "layout", tree / "layout")
+    applied = subprocess.run([tool("patch"), "-p1", "-i", str(patch)], cwd=tree, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    return tree / "layout"
+
+
+def test_build_removes_a_cell_whose_gds_write_fails(tmp_path):
+    # The last cell's .mag is saved and its GDS write fails. The build checks
+    # the .mag before the GDS, so the message on the GDS shows that the .mag
+    # was on disk when the build stopped.
+    layout = faulty_layout(tmp_path, "gds_write_fails_in_last_cell.patch")
+    run = tmp_path / "run"
+    (run / "out" / "gds").mkdir(parents=True)
+    (run / "out" / "gds" / "other_cell.gds").write_text("not ours\n")
+    cells = [("first_mirror", "cascode_mirror", GOOD), ("last_mirror", "cascode_mirror", GOOD)]
+    result = magic_build(run, cells, script=layout / "build.tcl")
+    assert result.returncode != 0
+    assert "trevet build: first_mirror written" in result.stdout, result.stdout
+    assert "Cannot open ../no_such_folder/last_mirror.gds" in result.stdout + result.stderr
+    assert "last_mirror: Magic wrote no last_mirror.gds" in result.stderr, result.stderr
+    assert written(run) == ["out/gds/other_cell.gds"]
 
 
 @pytest.mark.parametrize("generator", ["no_such_generator", "cascode", "pa*", "half"])
@@ -261,21 +288,44 @@ def tree_copy(destination):
     return destination
 
 
-def make_layout(tree):
-    return subprocess.run([tool("make"), "layout"], cwd=tree, capture_output=True, text=True,
+def make_layout(tree, cells=None):
+    environment = dict(os.environ)
+    environment.pop("TREVET_CELLS", None)
+    if cells is not None:
+        environment["TREVET_CELLS"] = cells
+    return subprocess.run([tool("make"), "layout"], cwd=tree, env=environment, capture_output=True, text=True,
                           timeout=600, stdin=subprocess.DEVNULL)
 
 
-@pytest.mark.parametrize("fault, words, drawn", [
-    ("draw_error_after_check.patch", "trevet_mirror_n_col: draw failed: planted draw error", None),
+@pytest.fixture
+def built_tree(tmp_path, shared_run):
+    """A copy of the tree after a good `make layout`, which runs once a session."""
+    def make(folder):
+        tree = tree_copy(folder / "tree")
+        result = make_layout(tree)
+        return str(tree), result.returncode, result.stdout + result.stderr
+
+    source, returncode, output = shared_run("layout_build_tree", make)
+    assert returncode == 0, output
+    # copied with the times of the files, so that make sees the build as up to date
+    return shutil.copytree(source, tmp_path / "tree", symlinks=True)
+
+
+# A fault in the first cell stops the run there whatever the list. The last
+# cell's fault needs every other cell written first, so it builds them all.
+# The unknown layer needs a run that Magic finishes, and two mirrors show it
+# going on past the complaint; the Makefile must still remove every cell's
+# files, those of the first build included.
+@pytest.mark.parametrize("fault, words, drawn, cells", [
+    ("draw_error_after_check.patch", "trevet_mirror_n_col: draw failed: planted draw error", None, None),
     ("draw_error_in_last_cell.patch", "trevet_sweep_pair_07: draw failed: planted draw error",
-     "trevet build: trevet_sweep_pair_06 written"),
-    ("draw_unknown_layer.patch", "unexpected line from Magic: Unrecognized layer: polysilicide", None),
+     "trevet build: trevet_sweep_pair_06 written", None),
+    ("draw_unknown_layer.patch", "unexpected line from Magic: Unrecognized layer: polysilicide",
+     "trevet build: trevet_mirror_p_col written", "trevet_mirror_n_col trevet_mirror_p_col"),
 ])
-def test_make_fails_on_a_planted_draw_fault(tmp_path, fault, words, drawn):
-    tree = tree_copy(tmp_path / "tree")
-    first = make_layout(tree)
-    assert first.returncode == 0, first.stdout + first.stderr
+def test_make_fails_on_a_planted_draw_fault(built_tree, fault, words, drawn, cells):
+    tree = built_tree
+    assert (tree / "build" / "gds" / ".stamp").exists()
     assert list((tree / "build" / "gds").glob("*.gds"))
 
     patch = (ROOT / "tests" / "faults" / fault)
@@ -283,7 +333,7 @@ def test_make_fails_on_a_planted_draw_fault(tmp_path, fault, words, drawn):
     applied = subprocess.run([tool("patch"), "-p1", "-i", str(patch)], cwd=tree, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
 
-    second = make_layout(tree)
+    second = make_layout(tree, cells)
     assert second.returncode != 0
     assert words in second.stdout + second.stderr
     if drawn:

@@ -451,3 +451,34 @@ def test_pfets_sit_in_the_ring_well(name):
 @pytest.mark.parametrize("name", [n for n, p in SIZES.items() if "nfet" in p])
 def test_nfets_draw_no_well(name):
     assert not any(r[0] == "nwell" for r in drawn(f"trevet::switch_draw {{{SIZES[name]}}}"))
+
+
+# The GD bar and everything on it keep 1 um from the B bus. At 0.2 um the
+# extracted pedestal of the column's cell lost most of its rejection, and the
+# cell's height alone cannot show where the bar sits.
+
+def gd_wiring_gaps(parameters):
+    """(layer, gap to the B bus) of every shape on GD but the dummy gates."""
+    shapes, labels = traced(parameters)
+    net = nets(shapes, labels)
+    gate = GATES[fields(parameters)["device"]]
+    b_bus = [s for i, s in enumerate(shapes) if net(i) == "B" and s[0] == "m2"]
+    assert len(b_bus) == 1, b_bus
+    b_top = b_bus[0][4]
+    gates = [s for s in shapes if s[0] == gate]
+    result = []
+    for i, shape in enumerate(shapes):
+        if net(i) != "GD" or shape[0] == gate:
+            continue
+        if shape[0] == "poly" and any(touch(shape, g, strict=True) for g in gates):
+            continue
+        result.append((shape[0], shape[2] - b_top))
+    return result
+
+
+@pytest.mark.parametrize("name", ["trevet_switch_p_col", "trevet_switch_n_col"])
+def test_gd_bar_keeps_1um_from_the_b_bus(name):
+    gaps = gd_wiring_gaps(listed()[name])
+    layers = {layer for layer, gap in gaps}
+    assert {"poly", "pc", "li", "mcon", "m1", "via1", "m2"} <= layers, layers
+    assert min(gap for layer, gap in gaps) >= 1.0 - 1e-6, sorted(gaps, key=lambda item: item[1])[:3]
