@@ -3,6 +3,8 @@
 import math
 import numbers
 
+import numpy
+
 # Column timing
 CLOCK_PERIOD = 50e-9
 BIAS_CYCLE = 11
@@ -44,29 +46,6 @@ def _four(values, name):
     return [_number(value, f"{name}[{index}]") for index, value in enumerate(values)]
 
 
-# Linear solve
-
-def _solve(matrix, vector):
-    size = len(vector)
-    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
-
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
-        if rows[pivot][column] == 0.0:
-            raise ValueError("sample times are too close together to fit a cubic")
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for row in range(column + 1, size):
-            factor = rows[row][column] / rows[column][column]
-            for entry in range(column, size + 1):
-                rows[row][entry] -= factor * rows[column][entry]
-
-    solution = [0.0] * size
-    for row in reversed(range(size)):
-        known = sum(rows[row][entry] * solution[entry] for entry in range(row + 1, size))
-        solution[row] = (rows[row][size] - known) / rows[row][row]
-    return solution
-
-
 # Fit and residual
 
 def fit_cubic(times, values):
@@ -81,9 +60,13 @@ def fit_cubic(times, values):
     # Solve in time scaled to [-1, 1] to keep the system well conditioned,
     # because in seconds its columns span some 15 decades.
     scale = max(abs(time) for time in times)
-    matrix = [[(time / scale) ** power for power in range(4)] for time in times]
-    scaled = _solve(matrix, values)
-    return tuple(coefficient / scale**power for power, coefficient in enumerate(scaled))
+    matrix = numpy.vander(numpy.array(times) / scale, 4, increasing=True)
+    # Refuse times the solve cannot tell apart. numpy's rank test calls the
+    # matrix singular once its condition number passes 1 / (4 eps), about 1e15.
+    if numpy.linalg.matrix_rank(matrix) < 4:
+        raise ValueError("sample times are too close together to fit a cubic")
+    scaled = numpy.linalg.solve(matrix, numpy.array(values))
+    return tuple(float(coefficient) / scale**power for power, coefficient in enumerate(scaled))
 
 
 def heating_residual(samples, sample_times=CALIBRATION_TIMES, bias_time=BIAS_TIME,

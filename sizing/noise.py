@@ -1,7 +1,8 @@
 """Output noise of an integrate-and-reset read from a current noise spectrum."""
 
-import bisect
 import math
+
+import numpy
 
 BOLTZMANN = 1.380649e-23
 
@@ -9,19 +10,26 @@ BOLTZMANN = 1.380649e-23
 def _interpolator(frequencies, densities):
     if len(frequencies) != len(densities) or len(frequencies) < 2:
         raise ValueError("a spectrum needs two or more points, as many densities as frequencies")
-    for index, (frequency, density) in enumerate(zip(frequencies, densities)):
-        if not (math.isfinite(frequency) and math.isfinite(density)) or frequency <= 0 or density <= 0:
-            raise ValueError(f"spectrum point {index} is not a positive finite number")
-        if index and frequency <= frequencies[index - 1]:
-            raise ValueError(f"spectrum frequencies do not rise at point {index}")
-    logs = [math.log(frequency) for frequency in frequencies]
-    levels = [math.log(density) for density in densities]
+    frequencies = numpy.asarray(frequencies, dtype=float)
+    densities = numpy.asarray(densities, dtype=float)
 
+    # first bad point, in the order the points are read
+    bad = ~(numpy.isfinite(frequencies) & numpy.isfinite(densities) & (frequencies > 0) & (densities > 0))
+    falling = numpy.concatenate(([False], numpy.diff(frequencies) <= 0))
+    if bad.any() or falling.any():
+        index = int(numpy.argmax(bad | falling))
+        if bad[index]:
+            raise ValueError(f"spectrum point {index} is not a positive finite number")
+        raise ValueError(f"spectrum frequencies do not rise at point {index}")
+    logs = numpy.log(frequencies)
+    levels = numpy.log(densities)
+
+    # log-log straight lines, the end segments carried on past either end
     def density(frequency):
-        point = math.log(frequency)
-        index = min(max(bisect.bisect_right(logs, point) - 1, 0), len(logs) - 2)
+        point = numpy.log(frequency)
+        index = numpy.clip(numpy.searchsorted(logs, point, side="right") - 1, 0, len(logs) - 2)
         share = (point - logs[index]) / (logs[index + 1] - logs[index])
-        return math.exp(levels[index] + share * (levels[index + 1] - levels[index]))
+        return numpy.exp(levels[index] + share * (levels[index + 1] - levels[index]))
     return density
 
 
@@ -38,25 +46,22 @@ def window_rms(frequencies, densities, window, capacitance):
     # up to 50/window and taken at its mean of 1/2 above.
     knee = min(max(0.1 / window, low), high)
     ripple_end = min(max(50 / window, knee), high)
-    total = 0.0
 
     def weight(frequency):
-        return (math.sin(math.pi * frequency * window) / (math.pi * frequency)) ** 2
+        return (numpy.sin(numpy.pi * frequency * window) / (numpy.pi * frequency)) ** 2
 
     def log_part(start, stop, function, steps):
         if stop <= start:
             return 0.0
-        a, b = math.log(start), math.log(stop)
-        step = (b - a) / steps
-        points = [function(math.exp(a + k * step)) * math.exp(a + k * step) for k in range(steps + 1)]
-        return step * (sum(points) - (points[0] + points[-1]) / 2)
+        grid = numpy.linspace(math.log(start), math.log(stop), steps + 1)
+        frequency = numpy.exp(grid)
+        return numpy.trapezoid(function(frequency) * frequency, grid)
 
-    total += log_part(low, knee, lambda f: density(f) * weight(f), 2000)
+    # below the ripple, through it, and above it
+    total = log_part(low, knee, lambda f: density(f) * weight(f), 2000)
     if ripple_end > knee:
-        steps = max(int((ripple_end - knee) * window * 40), 1)
-        step = (ripple_end - knee) / steps
-        points = [density(knee + k * step) * weight(knee + k * step) for k in range(steps + 1)]
-        total += step * (sum(points) - (points[0] + points[-1]) / 2)
+        grid = numpy.linspace(knee, ripple_end, max(int((ripple_end - knee) * window * 40), 1) + 1)
+        total += numpy.trapezoid(density(grid) * weight(grid), grid)
     total += log_part(ripple_end, high, lambda f: density(f) / (2 * (math.pi * f) ** 2), 400)
     return math.sqrt(total) / capacitance
 

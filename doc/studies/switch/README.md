@@ -127,4 +127,4 @@ The estimate is 15.8 % under the simulation. That is inside the 30 % we allow a 
 build/venv/bin/python doc/studies/switch/dummy_ratio.py --out doc/studies/switch
 ```
 
-The script runs one ngspice deck a corner and one for the operating point, at most two at a time and each on one thread, in `build/work_study` (`--work` moves it). It takes about 13 minutes. It writes `dummy_ratio.csv` (corner, ratio, side, edge in ns, main switch width in um, pedestal in uV; every corner, ratio, side and edge) and `dummy_ratio.svg`, and prints the tables above. Both files say that the script generated them. The figures in this note are from that run. `tests/test_dummy_ratio_study.py` tests the netlist writer, the log reading, the pick, the plot and one tt run.
+The script runs one ngspice deck a corner and one for the operating point, at most two at a time and each on one thread, in `build/work_study` (`--work` moves it). It takes about 13 minutes. It writes `dummy_ratio.csv` (corner, ratio, side, edge in ns, main switch width in um, pedestal in uV; every corner, ratio, side and edge) and `dummy_ratio.svg`, and prints the tables above. Both files say that the script generated them. The figures in this note are from that run. The plot is drawn with matplotlib, and `--from-csv` redraws it from the `dummy_ratio.csv` in `--out` without running ngspice. The same CSV always gives the same SVG, byte for byte. `tests/test_dummy_ratio_study.py` tests the netlist writer, the log reading, the pick, the plot and one tt run.
