@@ -1,4 +1,5 @@
-"""MiM array bench: group capacitances, band C_int and the segment ratio error on stand-ins of the column's array."""
+"""MiM array bench: group capacitances, band C_int and the segment ratio error on stand-ins of the column's array,
+of kit units against the kit's terms and of ideal capacitors for the bench's own arithmetic."""
 
 import os
 import re
@@ -53,30 +54,57 @@ def pattern_units(rows=PATTERN, groups=GROUPS):
     return {name: sum(row.count(key) for row in rows) for key, name in groups.items()}
 
 
-# stand-in cell in the generator's netlist form
+# stand-in cells: kit units in the generator's netlist form, or ideal capacitors
 
-def mim_array(scaled=None, missing=None, ports=PORTS, segment_plate="PI"):
-    """Units of 10 x 10 um in a ring of dummies; `scaled` is (group, W, count) for the group's first
-    count units, and the units of the `missing` group become dummies."""
+IDEAL_UNIT = 0.2e-12
+GAP = 1e12
+
+
+def array_units(scaled=None, missing=None, segment_plate="PI"):
+    """(group, plate, value) of every unit, row by row in a ring of dummies; a dummy has no group. `scaled` is
+    (group, value, count) for the group's first count units, and the units of the `missing` group become dummies."""
     columns = len(PATTERN[0]) + 2
     rows = [("-" * columns, "P0"), *((f"-{row}-", "P0" if "z" in row else segment_plate) for row in PATTERN),
             ("-" * columns, segment_plate)]
-    lines = ["* trevet unit MiM array stand-in", f".subckt {CELL} {ports}"]
-    live = dummy = 0
-    group_scaled, width_scaled, count_scaled = scaled or (None, None, 0)
+    group_scaled, value_scaled, count_scaled = scaled or (None, None, 0)
     for keys, plate in rows:
         for key in keys:
             group = GROUPS.get(key)
             if key == "-" or group == missing:
-                dummy += 1
-                lines.append(f"XD{dummy} {plate} {plate} {MIM} W={UNIT[0]} L={UNIT[1]}")
+                yield None, plate, None
+            elif group == group_scaled and count_scaled:
+                count_scaled -= 1
+                yield group, plate, value_scaled
             else:
-                live += 1
-                width = UNIT[0]
-                if group == group_scaled and count_scaled:
-                    width = width_scaled
-                    count_scaled -= 1
-                lines.append(f"XC{live} {group} {plate} {MIM} W={width} L={UNIT[1]}")
+                yield group, plate, None
+
+
+def mim_array():
+    """Kit units of 10 x 10 um."""
+    lines = ["* trevet unit MiM array stand-in", f".subckt {CELL} {PORTS}"]
+    live = dummy = 0
+    for group, plate, _ in array_units():
+        if group is None:
+            dummy += 1
+            lines.append(f"XD{dummy} {plate} {plate} {MIM} W={UNIT[0]} L={UNIT[1]}")
+        else:
+            live += 1
+            lines.append(f"XC{live} {group} {plate} {MIM} W={UNIT[0]} L={UNIT[1]}")
+    lines.append(f".ends {CELL}")
+    return "\n".join(lines) + "\n"
+
+
+def ideal_array(scaled=None, missing=None, opened=None, ports=PORTS, segment_plate="PI"):
+    """Ideal units of IDEAL_UNIT with dummies left out; a scaled unit has the given factor. The units of the
+    `opened` group hang on a node of their own, which GAP ohms tie to the group's port so that the operating
+    point still solves."""
+    lines = ["* trevet ideal MiM array stand-in", f".subckt {CELL} {ports}"]
+    if opened:
+        lines.append(f"Rgap {opened} {opened}_open {GAP:g}")
+    for index, (group, plate, factor) in enumerate(array_units(scaled, missing, segment_plate), 1):
+        if group is not None:
+            node = f"{group}_open" if group == opened else group
+            lines.append(f"Cunit{index} {node} {plate} {IDEAL_UNIT * (factor or 1)!r}")
     lines.append(f".ends {CELL}")
     return "\n".join(lines) + "\n"
 
@@ -94,7 +122,7 @@ NAMES = ("c_c0_pf", *(f"c_{segment.lower()}_pf" for segment in SEGMENTS),
          *(f"cint_{band}_pf" for band in BANDS), "ratio_error_pct")
 
 
-def measure(folder, cell, section="own"):
+def measure(folder, cell, section=None):
     status, log = ngspice(folder, "mim", bench_deck(DECK, [cell], 1, section=section))
     assert clean(status, log), f"ngspice failed ({status}):\n{log}"
     values = {name: figures(log, name) for name in NAMES}
@@ -102,47 +130,53 @@ def measure(folder, cell, section="own"):
     return {name: found[0] for name, found in values.items()}
 
 
-def refuse(folder, cell):
-    status, log = ngspice(folder, "broken", bench_deck(DECK, [cell], 1, section="own"))
+def refuse(folder, cell, message=None):
+    status, log = ngspice(folder, "broken", bench_deck(DECK, [cell], 1))
     assert not clean(status, log), f"the run passed:\n{log}"
     assert figures(log, "ratio_error_pct") == [], f"a failed run printed ratio_error_pct:\n{log}"
+    if message:
+        assert message in log, f"the run failed, but not on '{message}':\n{log}"
 
 
 # group capacitances at the MiM corners
 
-@pytest.fixture(scope="module")
-def corner_runs(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("corners")
-    cell = cell_file(folder, mim_array())
-    return {section: measure(folder / section, cell, section) for section in ("tt", "hh", "ll")}
+SECTIONS = ("tt", "hh", "ll")
+
+
+def corner_run(shared_run, section):
+    """The bench on the kit stand-in at one MiM corner, once a session."""
+    def make(folder):
+        return measure(folder, cell_file(folder, mim_array()), section)
+    return shared_run(f"mim_standin_{section}", make)
 
 
 def test_corner_sections_move_the_mim_terms():
-    nominal, high, low = (mim_terms(section) for section in ("tt", "hh", "ll"))
+    nominal, high, low = (mim_terms(section) for section in SECTIONS)
     assert nominal[0] == pytest.approx(2e-15, rel=1e-9) and nominal[1] == pytest.approx(0.15, rel=1e-9)
     assert high[0] > nominal[0] > low[0] and high[1] > nominal[1] > low[1]
 
 
-@pytest.mark.parametrize("section", ["tt", "hh", "ll"])
-def test_group_capacitance_matches_unit_count(corner_runs, section):
+@pytest.mark.parametrize("section", SECTIONS)
+def test_group_capacitance_matches_unit_count(shared_run, section):
     unit = unit_capacitance(section)
+    values = corner_run(shared_run, section)
     for group, units in pattern_units().items():
-        measured = corner_runs[section][f"c_{group.lower()}_pf"] * 1e-12
+        measured = values[f"c_{group.lower()}_pf"] * 1e-12
         assert measured == pytest.approx(units * unit, rel=0.005), group
 
 
-def test_band_cint_matches_sizing(corner_runs):
+def test_band_cint_matches_sizing(shared_run):
+    nominal = corner_run(shared_run, "tt")
     sizing = params.parse((ROOT / "sizing" / "column.params").read_text(), "column.params")
     units = pattern_units()
     for index, band in enumerate(BANDS):
-        assert corner_runs["tt"][f"cint_{band}_pf"] * 1e-12 == pytest.approx(float(sizing[f"band_{band}_cint"]),
-                                                                               rel=1e-3)
+        assert nominal[f"cint_{band}_pf"] * 1e-12 == pytest.approx(float(sizing[f"band_{band}_cint"]), rel=1e-3)
         assert int(sizing[f"band_{band}_cint_units"]) == sum(units[segment] for segment in SEGMENTS[:index + 1])
 
 
-def test_exact_array_reads_no_ratio_error(corner_runs):
-    for section in corner_runs:
-        assert corner_runs[section]["ratio_error_pct"] == pytest.approx(0, abs=1e-5)
+def test_exact_array_reads_no_ratio_error(shared_run):
+    for section in SECTIONS:
+        assert corner_run(shared_run, section)["ratio_error_pct"] == pytest.approx(0, abs=1e-5)
 
 
 # units per segment: the bench against the pattern in the cell list
@@ -225,18 +259,10 @@ def factor_for(group, error_pct):
     return (n * target * (total - 1) - total * (n - 1)) / (total - n * target)
 
 
-def scaled_unit(factor):
-    """W of a unit with `factor` times the capacitance at tt, as written, and the factor that W gives."""
-    dw = mim_terms("tt")[1]
-    width = round(factor * (UNIT[0] + dw) - dw, 6)
-    return width, (width + dw) / (UNIT[0] + dw)
-
-
 @pytest.mark.parametrize("group, factor", [("S1", 1.01), ("S0", 1.01)])
 def test_ratio_error_picks_the_worst_segment(tmp_path, group, factor):
-    width, actual = scaled_unit(factor)
-    value = measure(tmp_path, cell_file(tmp_path, mim_array(scaled=(group, width, 1))))["ratio_error_pct"]
-    assert value == pytest.approx(expected_error(group, actual), abs=2e-5)
+    value = measure(tmp_path, cell_file(tmp_path, ideal_array(scaled=(group, factor, 1))))["ratio_error_pct"]
+    assert value == pytest.approx(expected_error(group, factor), abs=2e-5)
 
 
 def test_worst_segment_cases_differ():
@@ -247,9 +273,9 @@ def test_worst_segment_cases_differ():
 
 @pytest.mark.parametrize("group, error_pct", [("S3", 1.01), ("S3", 0.99), ("S2", -1.01), ("S2", -0.99)])
 def test_ratio_error_near_one_percent(tmp_path, group, error_pct):
-    width, actual = scaled_unit(factor_for(group, error_pct))
-    value = measure(tmp_path, cell_file(tmp_path, mim_array(scaled=(group, width, 1))))["ratio_error_pct"]
-    assert value == pytest.approx(expected_error(group, actual), abs=2e-5)
+    factor = factor_for(group, error_pct)
+    value = measure(tmp_path, cell_file(tmp_path, ideal_array(scaled=(group, factor, 1))))["ratio_error_pct"]
+    assert value == pytest.approx(expected_error(group, factor), abs=2e-5)
     assert (value > 1) == (abs(error_pct) > 1)
 
 
@@ -257,28 +283,31 @@ def test_ratio_error_near_one_percent(tmp_path, group, error_pct):
 
 @pytest.mark.parametrize("total_pf", [0.049, 0.051])
 def test_smallest_group_limit(tmp_path, total_pf):
-    ca, dw = mim_terms("tt")
-    width = round(total_pf * 1e-12 / 3 / ca / (UNIT[1] + dw) - dw, 6)
-    cell = cell_file(tmp_path, mim_array(scaled=("S1", width, 3)))
+    cell = cell_file(tmp_path, ideal_array(scaled=("S1", total_pf * 1e-12 / 3 / IDEAL_UNIT, 3)))
     if total_pf < 0.05:
-        refuse(tmp_path, cell)
+        refuse(tmp_path, cell, SMALL_GROUP)
     else:
         assert measure(tmp_path, cell)["c_s1_pf"] == pytest.approx(total_pf, rel=1e-4)
 
 
-# broken cells: each run must fail and print no ratio_error_pct
+# broken cells: each run must fail and print no ratio_error_pct, and a group
+# that is missing, open or on the wrong plate must fail on the bench's own check
 
+SMALL_GROUP = "Error: a group reads"
+GROUP_FAULTS = {f"{'c0' if group == 'C0' else 'segment_' + group.lower()}_{fault}":
+                ideal_array(**{fault if fault == "missing" else "opened": group})
+                for group in GROUPS.values() for fault in ("missing", "open")}
 BROKEN = {
-    "segment_s2_missing": mim_array(missing="S2"),
-    "c0_missing": mim_array(missing="C0"),
-    "plate_port_missing": mim_array(ports=PORTS.replace(" PI", "")),
-    "segments_on_p0": mim_array(segment_plate="P0"),
+    **{case: (cell, SMALL_GROUP) for case, cell in GROUP_FAULTS.items()},
+    "plate_port_missing": (ideal_array(ports=PORTS.replace(" PI", "")), None),
+    "segments_on_p0": (ideal_array(segment_plate="P0"), SMALL_GROUP),
 }
 
 
 @pytest.mark.parametrize("case", sorted(BROKEN))
 def test_broken_cell_fails(tmp_path, case):
-    refuse(tmp_path, cell_file(tmp_path, BROKEN[case]))
+    cell, message = BROKEN[case]
+    refuse(tmp_path, cell_file(tmp_path, cell), message)
 
 
 def test_missing_cell_file_fails(tmp_path):
@@ -287,10 +316,10 @@ def test_missing_cell_file_fails(tmp_path):
 
 # the generated netlist of the listed cell, which make writes before the tests
 
-def test_generated_cell(tmp_path):
+def test_generated_cell(shared_run):
     cell = ROOT / "build" / "spice" / f"{CELL}.spice"
     assert cell.is_file(), f"{cell} is missing: run make first"
-    values = measure(tmp_path, cell, section="tt")
+    values = shared_run("mim_generated", lambda folder: measure(folder, cell, "tt"))
     unit = unit_capacitance("tt")
     for name, count in pattern_units().items():
         assert values[f"c_{name.lower()}_pf"] == pytest.approx(1e12 * count * unit, rel=1e-3)
