@@ -180,3 +180,12 @@ def test_bad_input_is_refused(arguments, message):
 def test_fit_refuses_repeated_times():
     with pytest.raises(ValueError, match="distinct"):
         calibration.fit_cubic([1.0, 2.0, 2.0, 3.0], [0.0, 1.0, 2.0, 3.0])
+
+
+def test_fit_refuses_times_one_ulp_apart():
+    # distinct, so only the rank of the scaled system can refuse them
+    times = [1.0, math.nextafter(1.0, 2.0), 2.0, 3.0]
+    with pytest.raises(ValueError, match="too close together"):
+        calibration.fit_cubic(times, [0.0, 0.0, 1.0, 2.0])
+    spaced = [1.0, 1.0 + 1e-6, 2.0, 3.0]
+    assert len(calibration.fit_cubic(spaced, [0.0, 0.0, 1.0, 2.0])) == 4

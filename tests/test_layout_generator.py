@@ -134,11 +134,11 @@ def test_row_width_limit_counts_dummies_and_ring():
     # contact edge 1.66 + w/2 + 0.27 + 0.12 above it, so (2.17 + w/2) / 2
     ("w", "55.26", "55.28", "device nfet_01v8_lvt w 1 l 0.15 wc 1 lc 0.15 nin 6 ratio 2 pattern id"),
     # cascode row under a 2.5 um ring: (wc/2 + 3.735) / 2
-    ("wc", "52.12", "52.14", "device pfet_01v8 w 1 l 0.15 wc 1 lc 0.15 nin 10 ratio 1 pattern id ring 2.5"),
+    ("wc", "52.13", "52.14", "device pfet_01v8 w 1 l 0.15 wc 1 lc 0.15 nin 10 ratio 1 pattern id ring 2.5"),
 ])
 def test_latch_up_reach(key, inside, past, base):
     inside_set = with_value(key, inside, base)
-    assert plan(inside_set)["reach"] == pytest.approx(14.9 if key == "w" else 14.8975)
+    assert plan(inside_set)["reach"] == pytest.approx(14.9)
     assert check(inside_set)[0]
     refused(with_value(key, past, base), "um from the nearest tap contact, over the 14.9 um latch-up limit")
 
