@@ -60,17 +60,21 @@ $(VENV)/.stamp: requirements.txt
 SIZING_WORKERS ?= 2
 
 sizing-run: venv
-	$(PYTHON) -m sizing.column --out $(BUILD)/sizing --workers $(SIZING_WORKERS)
+	$(PYTHON) -m sizing.column --out $(BUILD)/sizing --workers $(SIZING_WORKERS) --figures $(BUILD)/sizing/kit_figures.json
 
 sizing: sizing-run
 	@cmp -s $(BUILD)/sizing/column.params sizing/column.params || \
 		{ diff $(BUILD)/sizing/column.params sizing/column.params; echo "sizing/column.params is stale: make sizing-update"; exit 1; }
 	@cmp -s $(BUILD)/sizing/sizing.md doc/sizing.md || \
 		{ diff $(BUILD)/sizing/sizing.md doc/sizing.md; echo "doc/sizing.md is stale: make sizing-update"; exit 1; }
+	@$(PYTHON) -m sizing.kit $(BUILD)/sizing/kit_figures.json tests/cases/sizing/kit_figures.json || \
+		{ echo "tests/cases/sizing/kit_figures.json is stale: make sizing-update"; exit 1; }
 
 sizing-update: sizing-run
 	cp $(BUILD)/sizing/column.params sizing/column.params
 	cp $(BUILD)/sizing/sizing.md doc/sizing.md
+	mkdir -p tests/cases/sizing
+	cp $(BUILD)/sizing/kit_figures.json tests/cases/sizing/kit_figures.json
 
 # pytest-xdist workers; each keeps its own run folders under pytest's temporary root
 PYTEST_WORKERS ?= 2

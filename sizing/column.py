@@ -1,10 +1,11 @@
 """Column sizing: the band table and the mirror sizes, checked against the sizing's limits.
 
-Usage: python3 -m sizing.column [--design FILE] [--out DIR] [--workers N]
+Usage: python3 -m sizing.column [--design FILE] [--out DIR] [--workers N] [--figures FILE]
 """
 
 import argparse
 import concurrent.futures
+import json
 import math
 import sys
 from dataclasses import dataclass, field
@@ -178,6 +179,103 @@ def kit_figures(design, folder, workers):
     return figures
 
 
+# The stored figures: the kit figures as JSON, each string grid cut down to the rows
+# around the gate voltages that the sizing solves for, because the whole grids would
+# take some 12 MB. tests/cases/sizing/kit_figures.json is one, from make sizing-update.
+FIGURES_COMMAND = "make sizing-update"
+
+
+def figures_record(figures):
+    """The kit figures as JSON values; taken before size(), which caches into them."""
+    ramp_figures = figures["ramp"]
+    return {
+        "command": FIGURES_COMMAND,
+        "mim": dict(figures["mim"]),
+        "sigma": dict(figures["sigma"]),
+        "points": [list(point) for point in figures["points"]],
+        "mirrors": [{"mirror": mirror, "point": index, **figure}
+                    for mirror, runs in figures["mirrors"].items() for index, figure in enumerate(runs)],
+        "strings": [{"process": process, "temperature": temperature, "series": series,
+                     "vsd": list(vsd), "vsg": list(vsg), "current": [list(row) for row in table]}
+                    for process, grids in ramp_figures["strings"].items()
+                    for (temperature, series), (vsd, vsg, table) in grids.items()],
+        "thresholds": [{"process": process, "temperature": temperature, "vth": vth}
+                       for process, values in ramp_figures["vth"].items() for temperature, vth in values.items()],
+        "splitter": [{"band": band, "temperature": temperature, **figure}
+                     for (band, temperature), figure in ramp_figures["splitter"].items()],
+        "starts": [{"band": band, "corner": corner, "runs": runs}
+                   for (band, corner), runs in ramp_figures["starts"].items()],
+        "pedestals": ramp_figures["pedestals"],
+        "amplifier": {"density": ramp_figures["amplifier"], "temperature": ramp_figures["amplifier_temperature"]},
+    }
+
+
+def solved_rows(record, gates):
+    """The record with each string grid kept on the rows around the V_SG of every solve
+    in `gates` ((process, temperature, series) -> V_SG list), and grids never solved left out."""
+    strings = []
+    for grid in record["strings"]:
+        key = (grid["process"], grid["temperature"], grid["series"])
+        if key not in gates:
+            continue
+        vsg = grid["vsg"]
+        rows = set()
+        for gate in gates[key]:
+            row = max(index for index in range(len(vsg) - 1) if vsg[index] >= gate)
+            rows.update(range(max(row - 1, 0), min(row + 3, len(vsg))))
+        rows = sorted(rows)
+        strings.append(dict(grid, vsg=[vsg[row] for row in rows], current=[grid["current"][row] for row in rows]))
+    return dict(record, strings=strings)
+
+
+def figures_text(record):
+    """One line for each part, and for each item of a part that is a list of records."""
+    parts = []
+    for key, value in record.items():
+        if isinstance(value, list) and value and isinstance(value[0], dict):
+            items = ",\n  ".join(json.dumps(item, allow_nan=False) for item in value)
+            parts.append(f"{json.dumps(key)}: [\n  {items}\n ]")
+        else:
+            parts.append(f"{json.dumps(key)}: {json.dumps(value, allow_nan=False)}")
+    return "{" + ",\n ".join(parts) + "\n}\n"
+
+
+def figures_of(record, source):
+    """The kit figures of a record, as kit_figures gives them."""
+    try:
+        points = [tuple(point) for point in record["points"]]
+        mirrors = {mirror: [None] * len(points) for mirror in MIRRORS}
+        for item in record["mirrors"]:
+            figure = dict(item)
+            mirrors[figure.pop("mirror")][figure.pop("point")] = figure
+        if any(figure is None for runs in mirrors.values() for figure in runs):
+            raise ValueError("a mirror run is missing at a point")
+        strings, thresholds = {}, {}
+        for grid in record["strings"]:
+            strings.setdefault(grid["process"], {})[(grid["temperature"], grid["series"])] = (
+                grid["vsd"], grid["vsg"], grid["current"])
+        for item in record["thresholds"]:
+            thresholds.setdefault(item["process"], {})[item["temperature"]] = item["vth"]
+        ramp_figures = {
+            "strings": strings, "vth": thresholds,
+            "splitter": {(item["band"], item["temperature"]): {key: value for key, value in item.items()
+                                                               if key not in ("band", "temperature")}
+                         for item in record["splitter"]},
+            "starts": {(item["band"], item["corner"]): item["runs"] for item in record["starts"]},
+            "pedestals": record["pedestals"],
+            "amplifier": record["amplifier"]["density"],
+            "amplifier_temperature": record["amplifier"]["temperature"],
+        }
+        return {"mim": record["mim"], "points": points, "mirrors": mirrors, "sigma": record["sigma"],
+                "ramp": ramp_figures}
+    except (KeyError, TypeError, ValueError, IndexError, AttributeError) as error:
+        raise SizingError(f"{source}: not a figures file of the sizing ({error!r})") from None
+
+
+def read_figures(path):
+    return figures_of(kit.read_record(path), path)
+
+
 def point_figures(figures, point):
     index = figures["points"].index(point)
     return {mirror: figures["mirrors"][mirror][index] for mirror in MIRRORS}
@@ -204,7 +302,6 @@ def size_band(design, figures, band):
     pixel = pixel_of(design)
     bias_time, reset_end, sample = timing(design)
     integration = sample - reset_end
-    ramp_time = sample - bias_time
     mim = figures["mim"]
     if not 0 < mim["low"] < mim["nominal"] < mim["high"]:
         raise SizingError(f"MiM unit corners out of order: {mim}")
@@ -483,6 +580,7 @@ def main(argv=None):
     parser.add_argument("--design", type=Path, default=ROOT / "sizing" / "design.params")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "sizing")
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--figures", type=Path, help="also write the kit figures to this file")
     arguments = parser.parse_args(argv)
     if arguments.workers < 1:
         parser.error("--workers must be 1 or more")
@@ -490,6 +588,7 @@ def main(argv=None):
     try:
         design = load_design(arguments.design)
         figures = kit_figures(design, arguments.out / "runs", arguments.workers)
+        record = figures_record(figures)
         result = size(design, figures)
     except SizingError as error:
         print(f"sizing: {error}", file=sys.stderr)
@@ -500,6 +599,9 @@ def main(argv=None):
     (arguments.out / "sizing.md").write_text(text)
     params.write(arguments.out / "column.params", params_rows(design, result, figures),
                  ["generated by sizing/column.py from sizing/design.params; do not edit"])
+    if arguments.figures:
+        arguments.figures.parent.mkdir(parents=True, exist_ok=True)
+        arguments.figures.write_text(figures_text(solved_rows(record, result["ramp_totals"]["gates"])))
     for check in result["checks"]:
         listed = (check.name, check.where) in ramp.LISTED_MISSES
         state = "pass" if check.passed else "MISS" if listed else "FAIL"

@@ -1,17 +1,23 @@
 """Numbers that depend on the kit, from ngspice runs of its own devices."""
 
+import argparse
+import json
 import math
 import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 from sizing.params import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
+# how far a stored figure may move between two runs of the same decks
+RELATIVE = 1e-9
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n"
 VALUE = re.compile(r"^\s*([\w@.\[\]#()]+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$", re.I | re.M)
+ANALYSIS_TEMPERATURE = re.compile(r"^Doing analysis at TEMP = ([-+]?\d+\.?\d*)", re.M)
 FAILED = re.compile(r"^\s*(error|fatal)\b|^warning from checkvalid|simulation\(s\) aborted|timestep too small|"
                     r"interrupted due to error|could not find a valid modelname", re.I | re.M)
 
@@ -52,6 +58,14 @@ def one_value(log, name, source):
     if len(found) != 1:
         raise SizingError(f"{source}: expected one value of {name}, found {len(found)}")
     return found[0]
+
+
+def analysis_temperature(log, source):
+    """The temperature in C that every analysis of the run took, as ngspice reports it."""
+    found = {float(value) for value in ANALYSIS_TEMPERATURE.findall(log)}
+    if len(found) != 1:
+        raise SizingError(f"{source}: expected one analysis temperature, found {sorted(found)}")
+    return found.pop()
 
 
 # MiM unit capacitance
@@ -252,3 +266,65 @@ def threshold_sigma(device, width, length):
     if not 0 < sigma < 0.1:
         raise SizingError(f"threshold sigma of {device} {width}/{length} out of range: {sigma}")
     return sigma
+
+
+# stored figures
+
+def read_record(path):
+    """A stored figures file: a JSON object whose command field names what wrote it."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SizingError(f"cannot read {path}: {error.strerror}") from None
+    try:
+        record = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise SizingError(f"{path}: not JSON ({error})") from None
+    if not isinstance(record, dict) or not isinstance(record.get("command"), str):
+        raise SizingError(f"{path}: no command field")
+    return record
+
+
+def differences(fresh, stored, where="", relative=RELATIVE):
+    """Places where two records differ: their shapes, keys and words exactly, their
+    numbers by more than `relative` of the larger."""
+    if isinstance(fresh, dict) and isinstance(stored, dict):
+        if list(fresh) != list(stored):
+            return [f"{where or 'top'}: keys {list(fresh)} against {list(stored)}"]
+        return [found for key in fresh for found in differences(fresh[key], stored[key], f"{where}/{key}", relative)]
+    if isinstance(fresh, list) and isinstance(stored, list):
+        if len(fresh) != len(stored):
+            return [f"{where}: {len(fresh)} items against {len(stored)}"]
+        return [found for index, (one, other) in enumerate(zip(fresh, stored))
+                for found in differences(one, other, f"{where}[{index}]", relative)]
+    numbers = [isinstance(value, (int, float)) and not isinstance(value, bool) for value in (fresh, stored)]
+    if all(numbers):
+        finite = math.isfinite(fresh) and math.isfinite(stored)
+        if finite and abs(fresh - stored) <= relative * max(abs(fresh), abs(stored)):
+            return []
+        return [f"{where}: {fresh!r} against {stored!r}"]
+    if type(fresh) is not type(stored) or fresh != stored:
+        return [f"{where}: {fresh!r} against {stored!r}"]
+    return []
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sizing.kit",
+                                     description="compare a fresh figures file with the stored one")
+    parser.add_argument("fresh", type=Path)
+    parser.add_argument("stored", type=Path)
+    arguments = parser.parse_args(argv)
+    try:
+        found = differences(read_record(arguments.fresh), read_record(arguments.stored))
+    except SizingError as error:
+        print(f"kit figures: {error}", file=sys.stderr)
+        return 1
+    for line in found[:20]:
+        print(f"kit figures differ at {line}", file=sys.stderr)
+    if len(found) > 20:
+        print(f"kit figures: {len(found) - 20} more differences", file=sys.stderr)
+    return 1 if found else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

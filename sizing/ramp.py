@@ -1,10 +1,11 @@
 """Ramp sizing: M17 and its replica, C0, the copy leg and splitter, the trim span, the
 auto-zero, and the budgets that the ramp sets at every band edge."""
 
-import bisect
 import math
 import subprocess
 from pathlib import Path
+
+import numpy as np
 
 from sizing import calibration, kit
 from sizing.noise import BOLTZMANN, ktc
@@ -17,14 +18,17 @@ BANDS = ("cold", "cool", "room", "hot")
 TRIM_BITS = 6
 TRIM_CODES = 2 ** TRIM_BITS
 
-# signoff's corners: process, VDD, temperature, passives
-SIGNOFF_CORNERS = {
-    "tt_nom": ("tt", 1.80, 27, "nominal"),
+# signoff's corners: process, VDD, temperature, MiM corner (as the kit names its
+# parameters_cap_* files); the switch study imports this table
+CORNERS = {
+    "tt_nom": ("tt", 1.80, 27, "nom"),
     "ss_cold_low": ("ss", 1.62, -40, "high"),
     "ff_hot_low": ("ff", 1.62, 85, "low"),
     "ss_hot_high": ("ss", 1.98, 85, "low"),
     "ff_cold_high": ("ff", 1.98, -40, "high"),
 }
+# the MiM unit's capacitance at each MiM corner, by these keys
+MIM_CORNERS = {"nom": "nominal", "high": "high", "low": "low"}
 # where the start is estimated: corner, band, and the limit that applies there
 START_CORNERS = (("ss_cold_low", "cold", "start_cold"),
                  ("ff_hot_low", "hot", "start_hot"),
@@ -119,12 +123,8 @@ def nonphi2_share(design):
 
 # kit runs
 
-def _library_lines(process, cap="nominal"):
-    library = kit.kit_root() / "sky130.lib.spice"
-    lines = [f'.lib "{library}" {process}']
-    if cap != "nominal":
-        lines.append(f'.include "{library.parent / "continuous" / f"parameters_cap_{cap}.spice"}"')
-    return lines
+def _library_lines(process):
+    return [f'.lib "{kit.kit_root() / "sky130.lib.spice"}" {process}']
 
 
 def _tcl(script):
@@ -173,67 +173,58 @@ def string_grid(folder, design, series_counts, temperatures, process, vdd=1.8):
     vsg = [round(high_g - k * step_g, 6) for k in range(int(round((high_g - low_g) / step_g)) + 1)]
     result, thresholds = {}, {}
     for index, temperature in enumerate(temperatures):
-        thresholds[temperature] = kit.one_value(log, f"vth_{index}", f"strings {process} {temperature} C")
-        rows = (folder / f"grid_{index}.txt").read_text().split("\n")
-        numbers = [line.split() for line in rows if line.strip()]
-        if len(numbers) != len(vsd) * len(vsg) or any(len(words) != 2 * len(series_counts) for words in numbers):
-            raise SizingError(f"strings {process} {temperature} C: the grid has {len(numbers)} rows, "
-                              f"not {len(vsd) * len(vsg)}")
+        source = f"strings {process} {temperature} C"
+        thresholds[temperature] = kit.one_value(log, f"vth_{index}", source)
+        rows = [line.split() for line in (folder / f"grid_{index}.txt").read_text().splitlines() if line.strip()]
+        if len(rows) != len(vsd) * len(vsg) or any(len(words) != 2 * len(series_counts) for words in rows):
+            raise SizingError(f"{source}: the grid has {len(rows)} rows, not {len(vsd) * len(vsg)}")
+        try:
+            numbers = np.array(rows, dtype=float)
+        except ValueError as error:
+            raise SizingError(f"{source}: {error}") from None
         for column, series in enumerate(series_counts):
-            table = []
-            for g in range(len(vsg)):
-                chunk = numbers[g * len(vsd):(g + 1) * len(vsd)]
-                # the sweep runs V_D up, so V_SD down; turn it round
-                table.append([float(words[2 * column + 1]) for words in reversed(chunk)])
-            result[(temperature, series)] = (list(reversed(vsd)), vsg, table)
+            # the sweep runs V_D up, so V_SD down; turn it round
+            table = numbers[:, 2 * column + 1].reshape(len(vsg), len(vsd))[:, ::-1]
+            result[(temperature, series)] = (list(reversed(vsd)), vsg, table.tolist())
     return result, thresholds
-
-
-def _interpolate(xs, ys, x):
-    index = min(max(bisect.bisect_right(xs, x) - 1, 0), len(xs) - 2)
-    share = (x - xs[index]) / (xs[index + 1] - xs[index])
-    return ys[index] + share * (ys[index + 1] - ys[index])
 
 
 def string_bias(grid, target, vrep):
     """V_SG at which one string carries `target` at V_SD = vrep, and the string's
-    current against V_SD at that gate: (vsg, vsd list, current list)."""
+    current against V_SD at that gate: (vsg, vsd list, current array)."""
     vsd, vsg, table = grid
-    column = min(range(len(vsd)), key=lambda k: abs(vsd[k] - vrep))
+    column = int(np.argmin(np.abs(np.asarray(vsd) - vrep)))
     if abs(vsd[column] - vrep) > 1e-9:
         raise SizingError(f"V_rep of {vrep} V is not on the grid")
-    currents = [row[column] for row in table]   # falls with the row: vsg runs down
-    for row in range(len(vsg) - 1):
-        high, low = currents[row], currents[row + 1]
-        if high >= target >= low and high > low:
-            share = (high - target) / (high - low)
-            curve = [table[row][k] + share * (table[row + 1][k] - table[row][k]) for k in range(len(vsd))]
-            return vsg[row] + share * (vsg[row + 1] - vsg[row]), vsd, curve
-    raise SizingError(f"no gate voltage on the grid gives {target:.4g} A through one string at {vrep} V")
+    table = np.asarray(table)
+    currents = table[:, column]   # falls with the row: vsg runs down
+    high, low = currents[:-1], currents[1:]
+    rows = np.flatnonzero((high >= target) & (target >= low) & (high > low))
+    if not rows.size:
+        raise SizingError(f"no gate voltage on the grid gives {target:.4g} A through one string at {vrep} V")
+    row = rows[0]
+    share = (high[row] - target) / (high[row] - low[row])
+    curve = table[row] + share * (table[row + 1] - table[row])
+    return float(vsg[row] + share * (vsg[row + 1] - vsg[row])), vsd, curve
 
 
 def effective_conductance(vsd, curve, swing):
     """Conductance that puts the same charge through the integrator window as the
     curve does, with V_SD rising linearly to `swing` at the sample."""
     start = swing * reset_delay() / ramp_time()
-    steps = 200
-    points = [start + (swing - start) * k / steps for k in range(steps + 1)]
-    currents = [_interpolate(vsd, curve, v) for v in points]
-    charge = sum((currents[k] + currents[k + 1]) / 2 for k in range(steps)) * (swing - start) / steps
-    return charge / ((swing ** 2 - start ** 2) / 2)
+    volts = np.linspace(start, swing, 201)
+    charge = np.trapezoid(np.interp(volts, vsd, curve), volts)
+    return float(charge / ((swing ** 2 - start ** 2) / 2))
 
 
 def linearity(vsd, curve, swing):
     """Largest distance of the curve from its chord over 0 to the swing, over the
     current at the swing."""
-    end = _interpolate(vsd, curve, swing)
+    end = np.interp(swing, vsd, curve)
     if end <= 0:
         raise SizingError("the string carries no current at the swing")
-    worst = 0.0
-    for k in range(101):
-        v = swing * k / 100
-        worst = max(worst, abs(_interpolate(vsd, curve, v) - v * end / swing))
-    return worst / end
+    volts = np.linspace(0, swing, 101)
+    return float(np.max(np.abs(np.interp(volts, vsd, curve) - volts * end / swing)) / end)
 
 
 def splitter_lines(design, band, tag, gate_node, vdd):
@@ -376,8 +367,8 @@ def pedestals(folder, design, corner, mim):
     """Pedestal on C0 of the precharge switch with and without its dummies, and on the
     hold capacitor of the auto-zero switch with and without its dummy, from the
     opening edge at one of signoff's corners. Returns volts, with the sign."""
-    process, vdd, temperature, cap = SIGNOFF_CORNERS[corner]
-    unit = mim["low" if cap == "low" else "high" if cap == "high" else "nominal"]
+    process, vdd, temperature, cap = CORNERS[corner]
+    unit = mim[MIM_CORNERS[cap]]
     switches = {
         "precharge": (design["switch_w"], design["switch_l"], design["switch_fingers"], design["c0_units"],
                       design["switch_ratio"]),
@@ -407,7 +398,8 @@ def pedestals(folder, design, corner, mim):
 
 def amplifier_noise(folder, design, temperature):
     """Input-referred voltage noise density (V^2/Hz) of one input device of the tracking
-    amplifier at its current, at the auto-zero's sampling bandwidth."""
+    amplifier at its current, at the auto-zero's sampling bandwidth, and the temperature
+    in C at which ngspice ran it."""
     device = f"sky130_fd_pr__{design['tracking_device']}"
     size = f"w={design['tracking_w']:g} l={design['tracking_l']:g} m={int(design['tracking_fingers'])}"
     frequency = 1 / (2 * math.pi * design["autozero_time"])
@@ -420,7 +412,8 @@ def amplifier_noise(folder, design, temperature):
         "setplot noise1", "let density = mean(inoise_spectrum) ^ 2", "print density",
         ".endc", ".end"]) + "\n"
     log = kit.ngspice(folder, "amplifier", deck)
-    return kit.one_value(log, "density", f"amplifier noise {temperature} C")
+    source = f"amplifier noise {temperature} C"
+    return kit.one_value(log, "density", source), kit.analysis_temperature(log, source)
 
 
 # arithmetic
@@ -474,13 +467,13 @@ def kit_figures(design, bands, pixel, mim, folder, pool):
             splitter_start, folder / f"start_{band.name}_ss", design, band.name, "ss", design["vdd_low"],
             band.low, pixel.current(band.low, bias), steps)
     for corner, band_name, _ in START_CORNERS:
-        process, vdd, temperature, _ = SIGNOFF_CORNERS[corner]
+        process, vdd, temperature, _ = CORNERS[corner]
         band = next(band for band in bands if band.name == band_name)
         starts[(band_name, corner)] = pool.submit(
             splitter_start, folder / f"start_{corner}", design, band_name, process, vdd, temperature,
             pixel.current(temperature, band.bias), steps)
     pedestal = {corner: pool.submit(pedestals, folder / f"pedestal_{corner}", design, corner, mim)
-                for corner in SIGNOFF_CORNERS}
+                for corner in CORNERS}
     hottest = max(temperatures)
     amplifier = pool.submit(amplifier_noise, folder / "amplifier", design, hottest)
 
@@ -491,7 +484,7 @@ def kit_figures(design, bands, pixel, mim, folder, pool):
                 "splitter": splitter.result(),
                 "starts": {key: future.result() for key, future in starts.items()},
                 "pedestals": {corner: future.result() for corner, future in pedestal.items()},
-                "amplifier": amplifier.result(), "amplifier_temperature": hottest}
+                "amplifier": amplifier.result()[0], "amplifier_temperature": amplifier.result()[1]}
     return collect
 
 
@@ -502,7 +495,7 @@ def solve_swing(grid, design, band, current, rep_share, slope):
     replicas = design[f"{band}_replica_strings"]
     per_string = rep_share * current / replicas
     vsg, vsd, curve = string_bias(grid, per_string, design["vrep"])
-    curve = [strings * value for value in curve]
+    curve = strings * curve
     swing = 0.04
     for _ in range(30):
         conductance = effective_conductance(vsd, curve, swing)
@@ -521,14 +514,14 @@ def size_ramp(design, bands, pixel, mim, figures, ramp_figures, mirror_of_point,
     """Figures and checks of the ramp in every band. `mirror_of_point(temperature,
     current)` gives the mirrors' figures there; `check(...)` makes one assert."""
     checks = []
-    t_ramp, integration, delay = ramp_time(), window(), reset_delay()
+    integration, delay = window(), reset_delay()
 
     # every run the asserts need must be there; a missing one is a failure, not a skip
     wanted = {(band.name, "ss_low_edge") for band in bands} | {(band, corner) for corner, band, _ in START_CORNERS}
     missing = sorted(wanted - set(ramp_figures["starts"]))
     if missing:
         raise SizingError(f"no start run for {', '.join(' '.join(key) for key in missing)}")
-    missing = sorted(set(SIGNOFF_CORNERS) - set(ramp_figures["pedestals"]))
+    missing = sorted(set(CORNERS) - set(ramp_figures["pedestals"]))
     if missing:
         raise SizingError(f"no pedestal run at {', '.join(missing)}")
     for band in bands:
@@ -573,6 +566,8 @@ def size_ramp(design, bands, pixel, mim, figures, ramp_figures, mirror_of_point,
     checks.append(check("constant", "every band", constant_3sigma, LIMITS["constant"], "max"))
     checks.append(check("constant hot", "hot band", systematic_hot, LIMITS["constant_systematic_hot"], "max"))
 
+    # V_SG that each string grid is solved at, so that the stored figures keep those rows
+    gates = {}
     plans = {}
     for band in bands:
         name = band.name
@@ -580,7 +575,7 @@ def size_ramp(design, bands, pixel, mim, figures, ramp_figures, mirror_of_point,
         centre = base + TRIM_CODES // 2
         low_int = band.units * mim["low"]
         plan = {"edges": [], "starts": {}}
-        for temperature in (band.low, band.high):
+        for temperature, band_edge in zip((band.low, band.high), band.edges):
             current = pixel.current(temperature, band.bias)
             slope = pixel.heating_slope(temperature, band.bias)
             shares = splitter[(name, temperature)]
@@ -590,8 +585,10 @@ def size_ramp(design, bands, pixel, mim, figures, ramp_figures, mirror_of_point,
             string_sigma = ramp_sigma / math.sqrt(design[f"{name}_ramp_series"])
             processes = {}
             for process in PROCESSES:
-                grid = strings[process][(temperature, int(design[f"{name}_ramp_series"]))]
-                processes[process] = solve_swing(grid, design, name, current, shares["rep_share"], slope)
+                key = (temperature, int(design[f"{name}_ramp_series"]))
+                processes[process] = solve_swing(strings[process][key], design, name, current, shares["rep_share"],
+                                                 slope)
+                gates.setdefault((process, *key), []).append(processes[process]["vsg"])
             nominal = processes["tt"]
             overdrive = nominal["vsg"] - ramp_figures["vth"]["tt"][temperature]
             sigmas["M17 and replica"] = string_sigma / overdrive * math.sqrt(
@@ -606,8 +603,7 @@ def size_ramp(design, bands, pixel, mim, figures, ramp_figures, mirror_of_point,
                         needed[(process, cap, side)] = (slope * c0[cap] / solved["conductance"] *
                                                         (1 + side * tolerance))
             codes = {key: value / per_code - base for key, value in needed.items()}
-            uncancelled = pixel.uncancelled(temperature, band.bias, calibration.BIAS_TIME, calibration.RESET_END,
-                                            calibration.OUTPUT_TIME, low_int)
+            uncancelled = band_edge["swing"]
             gain = nominal["conductance"] * integration / low_int
             plan["edges"].append({
                 "temperature": temperature, "current": current, "slope": slope, "processes": processes,
@@ -658,19 +654,20 @@ def size_ramp(design, bands, pixel, mim, figures, ramp_figures, mirror_of_point,
             plan["starts"][key[1]] = runs
 
     # a halved M17 needs twice the I0: it must lie above code 63 at signoff's corners
-    for corner, (process, vdd, temperature, cap) in SIGNOFF_CORNERS.items():
+    for corner, (process, vdd, temperature, cap) in CORNERS.items():
         band = next(band for band in bands if band.low <= temperature <= band.high)
         base = design[f"{band.name}_trim_base"]
         centre = base + TRIM_CODES // 2
-        grid = strings[process][(temperature, int(design[f"{band.name}_ramp_series"]))]
+        grid_key = (temperature, int(design[f"{band.name}_ramp_series"]))
         current = pixel.current(temperature, band.bias)
         slope = pixel.heating_slope(temperature, band.bias)
         key = (band.name, temperature)
         if key not in splitter:
             raise SizingError(f"no splitter operating point at {band.name} {temperature} C")
-        solved = solve_swing(grid, design, band.name, current, splitter[key]["rep_share"], slope)
+        solved = solve_swing(strings[process][grid_key], design, band.name, current, splitter[key]["rep_share"], slope)
+        gates.setdefault((process, *grid_key), []).append(solved["vsg"])
         per_code = splitter[key]["zero_share"] * current / centre
-        doubled = 2 * slope * c0[cap] / solved["conductance"] / per_code
+        doubled = 2 * slope * c0[MIM_CORNERS[cap]] / solved["conductance"] / per_code
         checks.append(check("halved M17", f"{corner} ({band.name})", doubled, base + TRIM_CODES - 1, "min"))
 
     # budgets at every band edge, C_int low
@@ -721,7 +718,7 @@ def size_ramp(design, bands, pixel, mim, figures, ramp_figures, mirror_of_point,
                 "bolometers": math.sqrt(2 * 4 * BOLTZMANN * kelvin / resistance * integration / 2) / low_int,
             }
     return plans, checks, {"held": held, "constant": constant_3sigma, "systematic": systematic_all,
-                           "systematic_hot": systematic_hot, "random_constant": random_constant}
+                           "systematic_hot": systematic_hot, "random_constant": random_constant, "gates": gates}
 
 
 # Asserts that the ramp study and its three recorded attempts show out of reach with

@@ -2,6 +2,7 @@
 
 import dataclasses
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,7 +11,7 @@ import pytest
 
 from sizing import column, ramp
 from sizing.params import SizingError
-from test_sizing import DESIGN, edited
+from test_sizing import DESIGN, STORED, edited
 
 ROOT = Path(__file__).resolve().parents[1]
 WINDOW = 8e-6
@@ -22,9 +23,9 @@ HOT_CORNERS = ("ff_hot_low", "ss_hot_high")
 
 
 @pytest.fixture(scope="module")
-def sized(tmp_path_factory):
+def sized():
     values = column.load_design(DESIGN)
-    figures = column.kit_figures(values, tmp_path_factory.mktemp("ramp_kit"), 2)
+    figures = column.read_figures(STORED)
     return values, figures, column.size(values, figures)
 
 
@@ -424,10 +425,98 @@ def test_hot_band_trim_span(sized):
     base = values["hot_trim_base"]
     code_zero, code_top = edge["per_code"] * base, edge["per_code"] * (base + 63)
     assert code_top / code_zero == pytest.approx((57 + 63) / 57, rel=1e-9)
-    assert code_zero == pytest.approx(edge["copy_share"] * 6 / 256 * 57 / 128 * edge["current"], rel=0.05)
-    assert edge["copy_share"] == pytest.approx(0.033, rel=0.05)
-    assert code_zero == pytest.approx(0.033 * 6 / 256 * 57 / 128 * 26.44e-6, rel=0.05)
-    assert code_zero == pytest.approx(9.1e-9, rel=0.05)
+    # The copy leg's share, then 6 coarse units of 256 and 57 of the 128 trim units.
+    # The units of a stage share its current within 0.02 % at this edge, and one
+    # unit off among the 89 that carry I0 at code 32 moves every step by 1.1 %, so
+    # half of that holds the one and fails the other.
+    tolerance = 0.5 / 89
+    assert code_zero == pytest.approx(edge["copy_share"] * 6 / 256 * 57 / 128 * edge["current"], rel=tolerance)
+    assert edge["copy_share"] == pytest.approx(0.03297, rel=tolerance)
+    assert code_zero == pytest.approx(0.03297 * 6 / 256 * 57 / 128 * 26.436e-6, rel=tolerance)
+    assert code_zero == pytest.approx(9.099e-9, rel=tolerance)
+
+
+@pytest.mark.parametrize("band, base", [("cold", 58), ("cool", 62), ("room", 51), ("hot", 57)])
+def test_splitter_deck_puts_code_32_into_i0(band, base):
+    values = column.load_design(DESIGN)
+    assert (values[f"{band}_trim_base"], values["split1_units"], values["split2_units"]) == (base, 256, 128)
+    units = {}
+    for line in ramp.splitter_lines(values, band, "_t", "g", 1.8):
+        match = re.search(r" m=(\d+)", line)
+        if match:
+            units[line.split()[0]] = int(match.group(1))
+    assert units["Xzero_t"] == base + 32
+    assert units["Xdump2_t"] == 128 - base - 32
+    assert units["Xrep_t"] == values[f"{band}_rep_units"]
+    assert units["Xcoarse_t"] == values[f"{band}_coarse_units"]
+    assert units["Xrep_t"] + units["Xcoarse_t"] + units["Xdump1_t"] == 256
+
+
+# the copies' sigma at the hot band's 85 C edge: the kit's threshold sigma of each unit,
+# 5.456 mV um for nfet_01v8_lvt and 3.356 mV um for nfet_01v8 with its geometry factors
+
+def nfet_01v8_sigma(width, length):
+    factor = ((0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965) *
+              (0.001 * 56 / (width * length) + 0.999))
+    return 3.356e-3 / math.sqrt(width * length) * factor
+
+
+def test_copy_leg_sigma_at_the_hot_edge_by_hand(sized):
+    values, figures, result = sized
+    edge = plan_edge(result, "hot", 85)
+    assert values["hot_copy_units"] == 2
+    mirror_a = column.point_figures(figures, (85, edge["current"]))["n"]
+    assert mirror_a["fingers_in"] == 4
+    unit = 5.456e-3 / math.sqrt(0.42 * 20)
+    finger = 5.456e-3 / math.sqrt(5 * 20)
+    # two units against mirror A's input leg of four fingers, at mirror A's gm/Id
+    copy = mirror_a["gm_id"] * math.sqrt(unit ** 2 / 2 + finger ** 2 / 4)
+    # I_rep and I0 both follow the copy leg, so their product moves by twice its error
+    assert edge["sigmas"]["copy leg"] == pytest.approx(2 * copy, rel=1e-9)
+
+
+def test_i_rep_branch_sigma_at_the_hot_edge_by_hand(sized):
+    values, figures, result = sized
+    edge = plan_edge(result, "hot", 85)
+    assert (values["hot_rep_units"], values["split1_units"]) == (11, 256)
+    gm_id = figures["ramp"]["splitter"][("hot", 85)]["split1_gm_id"]
+    # I_rep's 11 units against the other 245 of the stage, which share its current
+    by_hand = gm_id * nfet_01v8_sigma(0.42, 20) * math.sqrt(1 / 11 - 1 / 256)
+    assert edge["sigmas"]["I_rep branch"] == pytest.approx(by_hand, rel=1e-9)
+
+
+def test_trim_stage_sigma_at_the_hot_edge_by_hand(sized):
+    values, figures, result = sized
+    edge = plan_edge(result, "hot", 85)
+    assert (values["hot_trim_base"], values["split2_units"]) == (57, 128)
+    gm_id = figures["ramp"]["splitter"][("hot", 85)]["split2_gm_id"]
+    # code 32 on a base of 57 puts 89 units of 128 into I0
+    by_hand = gm_id * nfet_01v8_sigma(0.42, 2) * math.sqrt(1 / 89 - 1 / 128)
+    assert edge["sigmas"]["trim stage"] == pytest.approx(by_hand, rel=1e-9)
+
+
+def test_start_limits_as_the_plan_sets_them(sized):
+    _, _, result = sized
+    # within about 100 ns of the bias edge at the cold corner and 30 ns at the hot ones
+    starts = [check for check in result["checks"] if check.name == "start"]
+    hot = [check for check in starts if check.where.endswith(HOT_CORNERS)]
+    assert len(hot) == 2 and len(starts) == 7
+    assert [check.limit for check in hot] == [30e-9, 30e-9]
+    assert {check.limit for check in starts if check not in hot} == {100e-9}
+    assert {check.limit for check in result["checks"] if check.name == "node time"} == {30e-9}
+
+
+def test_held_voltage_at_the_hottest_edge_by_hand(sized):
+    values, figures, result = sized
+    # the tracking amplifier's noise comes from a run at the hottest band edge, as ngspice reports it
+    assert figures["ramp"]["amplifier_temperature"] == 85
+    assert (values["hold_units"], values["autozero_time"], values["tracking_noise_devices"]) == (14, 2e-6, 4)
+    kelvin = 85 + 273.15
+    hold = 14 * figures["mim"]["low"]
+    # kT/C of the hold capacitor and four input devices' density over the sampling bandwidth, 1 / (4 tau)
+    held = math.sqrt(1.380649e-23 * kelvin / hold + 4 * figures["ramp"]["amplifier"] / (4 * 2e-6))
+    assert result["ramp_totals"]["held"] == pytest.approx(held, rel=1e-9)
+    assert found(result["checks"], "held", "85 C").value == pytest.approx(held, rel=1e-9)
 
 
 def test_offset_stack_at_the_hot_edge(sized):

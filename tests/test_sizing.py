@@ -1,7 +1,9 @@
 """Column sizing: its inputs, its closed forms, its asserts and its runs of the kit."""
 
 import copy
+import json
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -13,7 +15,22 @@ from sizing.params import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "sizing" / "design.params"
+# The kit figures of the committed design, from make sizing-update. make sizing runs
+# every one of these decks live and fails when the stored file is off by more than
+# 1e-9, so the tests below read them instead of running ngspice again.
+STORED = ROOT / "tests" / "cases" / "sizing" / "kit_figures.json"
 WINDOW = 8e-6
+
+
+@pytest.fixture(scope="module")
+def stored():
+    return column.read_figures(STORED)
+
+
+@pytest.fixture(scope="module")
+def sized(stored):
+    values = design()
+    return values, stored, column.size(values, stored)
 
 
 def design():
@@ -94,7 +111,7 @@ def synthetic_ramp(values, bands, mim, swing=0.04, threshold=0.9, beta=1.7e-6):
                 "autozero_bare": 200e-6}
     return {"strings": strings, "vth": {process: {t: threshold for t in temperatures} for process in ramp.PROCESSES},
             "splitter": splitter, "starts": starts,
-            "pedestals": {corner: dict(pedestal) for corner in ramp.SIGNOFF_CORNERS},
+            "pedestals": {corner: dict(pedestal) for corner in ramp.CORNERS},
             "amplifier": 1e-15, "amplifier_temperature": 85}
 
 
@@ -309,15 +326,15 @@ def test_noise_limit(side, passes):
     values = design()
     target = column.LIMITS["noise"] * (1 + side)
     density = 1e-26
-    # scale the spectrum until the worst edge sits on the target; the worst edge can
-    # move as the mirrors' share grows, so a few rounds
-    for _ in range(6):
-        result = column.size(values, synthetic(values, density=density))
-        check = column.worst(result["checks"], "noise")
-        edge = next(edge for band in result["bands"] for edge in band.edges
-                    if f"{band.name} {edge['temperature']:g} C" == check.where)
-        fixed = edge["noise_cint"] ** 2 + sum(value ** 2 for value in edge["noise_terms"].values())
-        density *= (target ** 2 - fixed) / (check.value ** 2 - fixed)
+    # the spectrum is flat, so the mirrors' power at each edge goes with its density:
+    # scale it so that the edge with the least room sits on the target
+    result = column.size(values, synthetic(values, density=density))
+    scales = []
+    for band in result["bands"]:
+        for edge in band.edges:
+            fixed = edge["noise_cint"] ** 2 + sum(value ** 2 for value in edge["noise_terms"].values())
+            scales.append((target ** 2 - fixed) / (edge["noise"] ** 2 - fixed))
+    density *= min(scales)
     check = verdict(values, synthetic(values, density=density), "noise")
     assert check.value == pytest.approx(target, rel=1e-9)
     assert check.passed is passes
@@ -467,18 +484,21 @@ def test_threshold_sigma_of_an_unknown_device_fails():
 MIM_BY_HAND = {"nominal": 2e-15 * 10.15 ** 2, "high": 2.23e-15 * 10.245 ** 2, "low": 1.78e-15 * 10.055 ** 2}
 
 
-def test_mim_unit_by_hand(tmp_path):
-    unit = kit.mim_unit(tmp_path, 10, 10)
+def test_mim_unit_by_hand(stored):
+    assert (design()["mim_unit_w"], design()["mim_unit_l"]) == (10, 10)
     for corner, capacitance in MIM_BY_HAND.items():
-        assert unit[corner] == pytest.approx(capacitance, rel=1e-4)
+        assert stored["mim"][corner] == pytest.approx(capacitance, rel=1e-4)
 
 
-def test_mirror_run_against_a_second_reading(tmp_path):
-    values = design()
-    parameters = column.mirror_parameters(values, "n")
+def design_point():
+    point = (design()["design_temperature"], pixel().current(27, 1.25))
+    assert point[1] == pytest.approx(12.5e-6, rel=1e-9)
+    return point
+
+
+def test_mirror_run_against_a_second_reading(stored):
     current = 12.5e-6
-    figure, = kit.mirror_points(tmp_path, parameters, values["mirror_n_cascode_step"], [(27.0, current)],
-                                values["vdd_nominal"], values["vcm"])
+    figure = column.point_figures(stored, design_point())["n"]
     # a 1:1 mirror's output moves as much for its output leg as against it for its input leg
     assert figure["shift_out"] == pytest.approx(-figure["shift_in"], rel=0.02)
     # an nfet's ratio moves by gm/Id for a threshold shift on its whole output leg
@@ -501,19 +521,25 @@ def test_generator_length_bound_matches_the_kit(tmp_path):
     bound = subprocess.run(["tclsh"], input=f"source {ROOT / 'layout' / 'trevet.tcl'}\nputs $trevet::length_max\n",
                            capture_output=True, text=True, check=True).stdout.strip()
     devices = ["nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"]
-    lines = [f"X{index} d{index} g 0 0 sky130_fd_pr__{device} L={bound} W=1" for index, device in enumerate(devices)]
+    # ngspice stops at the first device that no model takes, in the deck's order, so
+    # one run holds all four at the bound and then the first of them past it
+    lengths = [bound] * len(devices) + ["20.5"]
+    lines = [f"X{index} d{index % len(devices)} g 0 0 sky130_fd_pr__{devices[index % len(devices)]} L={length} W=1"
+             for index, length in enumerate(lengths)]
     deck = ("length bound\n" + f'.lib "{kit.kit_root() / "sky130.lib.spice"}" tt\n' + "\n".join(lines) + "\n" +
             "".join(f"Vd{index} d{index} 0 0.9\n" for index in range(len(devices))) +
             "Vg g 0 0.9\n.control\nop\nprint i(vd0) i(vd1)\n.endc\n.end\n")
-    kit.ngspice(tmp_path / "inside", "bound", deck)
     with pytest.raises(SizingError, match="ngspice failed"):
-        kit.ngspice(tmp_path / "outside", "bound", deck.replace(f"L={bound} ", "L=20.5 "))
+        kit.ngspice(tmp_path, "bound", deck)
+    log = (tmp_path / "bound.out").read_text()
+    refused = re.findall(r"^\s*m\.(x\d+)\.\S+ .*\n\s*could not find a valid modelname", log, re.M)
+    assert refused == [f"x{len(devices)}"], log
 
 
 RECORD = ROOT / "doc" / "studies" / "cascode_mirror" / "mismatch_200_schematic.txt"
 
 
-def test_pelgrom_against_the_monte_carlo_record(tmp_path):
+def test_pelgrom_against_the_monte_carlo_record(stored):
     values = design()
     text = RECORD.read_text()
     # the record must belong to the cells that the sizing gives now
@@ -529,18 +555,9 @@ def test_pelgrom_against_the_monte_carlo_record(tmp_path):
             sigmas[fields[0]] = float(fields[2])
     assert set(sigmas) == {"ratio_pct", "ratio_p_pct"}, text
 
-    point = (27.0, 1.25 / 100e3)
-    figures = {"points": [point], "mirrors": {}, "sigma": {}}
-    for mirror in column.MIRRORS:
-        parameters = column.mirror_parameters(values, mirror)
-        figures["mirrors"][mirror] = kit.mirror_points(tmp_path / mirror, parameters,
-                                                       values[f"mirror_{mirror}_cascode_step"], [point],
-                                                       values["vdd_nominal"], values["vcm"])
-        figures["sigma"][mirror] = kit.threshold_sigma(parameters["device"], float(parameters["w"]) / 2,
-                                                       float(parameters["l"]))
     for mirror, figure_name in (("n", "ratio_pct"), ("p", "ratio_p_pct")):
         # 200 samples leave about 5 % of standard error on the sigma
-        assert column.mirror_mismatch(figures, mirror, point) == pytest.approx(sigmas[figure_name], rel=0.15)
+        assert column.mirror_mismatch(stored, mirror, design_point()) == pytest.approx(sigmas[figure_name], rel=0.15)
 
 
 @pytest.mark.parametrize("bench", ["cascode_mirror.sp", "cascode_mirror_mc.sp"])
@@ -578,12 +595,11 @@ def noise_by_hand(values, band, figures, units):
     """Noise terms at the band's upper edge in V rms, C_int and C0 at their low MiM corner."""
     kelvin = band.high + 273.15
     integration = (190 - 30) * 50e-9
-    ramp = (190 - 11) * 50e-9
-    mim = figures["mim"]
-    low = units * mim["low"]
+    low = units * figures["mim"]["low"]
+    mirrors = column.point_figures(figures, (band.high, pixel().current(band.high, band.bias)))
     terms = {}
     for mirror in column.MIRRORS:
-        figure = figures["mirrors"][mirror][1]
+        figure = mirrors[mirror]
         terms[mirror] = math.sqrt(charge_by_hand(figure["frequencies"], figure["densities"], integration)) / low
 
     terms["cint"] = math.sqrt(1.380649e-23 * kelvin / low)
@@ -596,21 +612,12 @@ def total_by_hand(terms, ramp_terms):
 
 
 @pytest.fixture(scope="module")
-def hot_band(tmp_path_factory):
-    """The hot band through size_band, with both mirrors run in ngspice at its two edges only."""
+def hot_band(stored):
+    """The hot band through size_band, with the MiM unit by hand."""
     values = design()
     assert (values["mim_unit_w"], values["mim_unit_l"]) == (10, 10), "MIM_BY_HAND is for a 10 x 10 um unit"
     band = column.bands_of(values)[-1]
-    points = [(celsius, pixel().current(celsius, band.bias)) for celsius in (band.low, band.high)]
-    folder = tmp_path_factory.mktemp("hot_band")
-    figures = {"mim": dict(MIM_BY_HAND), "points": points, "mirrors": {}, "sigma": {}}
-    for mirror in column.MIRRORS:
-        parameters = column.mirror_parameters(values, mirror)
-        figures["mirrors"][mirror] = kit.mirror_points(folder / mirror, parameters,
-                                                       values[f"mirror_{mirror}_cascode_step"], points,
-                                                       values["vdd_nominal"], values["vcm"])
-        figures["sigma"][mirror] = kit.threshold_sigma(parameters["device"], float(parameters["w"]) / 2,
-                                                       float(parameters["l"]))
+    figures = dict(stored, mim=dict(MIM_BY_HAND))
     column.size_band(values, figures, band)
 
     committed = params.parse((ROOT / "sizing" / "column.params").read_text(), "column.params")
@@ -657,3 +664,183 @@ def test_committed_noise_row_by_hand(hot_band):
     printed = {"n": 4, "p": 5, "total": 8, "swing": 9}
     for term, index in printed.items():
         assert float(cells[index]) * 1e-3 == pytest.approx(terms[term], rel=2e-3), term
+
+
+def hot_edge(result):
+    band = result["bands"][-1]
+    assert (band.name, band.high, band.units) == ("hot", 85, 29)
+    return band, band.edges[1]
+
+
+def test_noise_total_at_the_hot_edge_by_hand(sized):
+    values, figures, result = sized
+    band, edge = hot_edge(result)
+    terms = noise_by_hand(values, band, figures, band.units)
+    ramp_terms = math.sqrt(sum(value ** 2 for value in edge["noise_terms"].values()))
+    # mirrors A and B are two cells of one size whose noise adds in power, so mirror n counts twice
+    by_hand = math.sqrt(2 * terms["n"] ** 2 + terms["p"] ** 2 + terms["cint"] ** 2 + ramp_terms ** 2)
+    assert edge["noise"] == pytest.approx(by_hand, rel=NOISE_TOLERANCE)
+
+
+def test_bolometer_noise_at_the_hot_edge_by_hand(sized):
+    values, figures, result = sized
+    band, edge = hot_edge(result)
+    kelvin = 85 + 273.15
+    resistance = 100e3 * math.exp(1801.80045 * (1 / kelvin - 1 / 300.15))
+    assert resistance == pytest.approx(37.83e3, rel=1e-3)
+    # 4kT/R of the pixel and of the reference, integrated over the 8 us window on C_int low
+    low = 29 * figures["mim"]["low"]
+    by_hand = math.sqrt(2 * 4 * 1.380649e-23 * kelvin / resistance * 8e-6 / 2) / low
+    assert by_hand == pytest.approx(0.39e-3, rel=0.01)
+    assert edge["noise_terms"]["bolometers"] == pytest.approx(by_hand, rel=1e-9)
+
+    # and the total carries it
+    others = (2 * edge["noise_n"] ** 2 + edge["noise_p"] ** 2 + edge["noise_cint"] ** 2 +
+              sum(value ** 2 for name, value in edge["noise_terms"].items() if name != "bolometers"))
+    assert edge["noise"] ** 2 - others == pytest.approx(by_hand ** 2, rel=1e-6)
+
+
+# the stored kit figures
+
+def test_stored_figures_name_their_command():
+    first = STORED.read_text().splitlines()[0]
+    assert first == '{"command": "make sizing-update",'
+    makefile = (ROOT / "Makefile").read_text()
+    assert "--figures $(BUILD)/sizing/kit_figures.json" in makefile
+    assert "cp $(BUILD)/sizing/kit_figures.json tests/cases/sizing/kit_figures.json" in makefile
+
+
+def test_stored_figures_give_the_committed_outputs(tmp_path):
+    values = design()
+    figures = column.read_figures(STORED)
+    result = column.size(values, figures)
+    assert column.report(values, result, figures) == (ROOT / "doc" / "sizing.md").read_text()
+    params.write(tmp_path / "column.params", column.params_rows(values, result, figures),
+                 ["generated by sizing/column.py from sizing/design.params; do not edit"])
+    assert (tmp_path / "column.params").read_text() == (ROOT / "sizing" / "column.params").read_text()
+
+
+def test_stored_figures_write_back_the_same():
+    # every grid row that the sizing solves on is in the file, and no other but their neighbours
+    figures = column.read_figures(STORED)
+    record = column.figures_record(figures)
+    result = column.size(design(), figures)
+    assert column.figures_text(column.solved_rows(record, result["ramp_totals"]["gates"])) == STORED.read_text()
+
+
+def test_figures_record_refuses_the_sizing_caches(stored, sized):
+    # size() has cached window integrals into the mirror figures under tuple keys
+    with pytest.raises(TypeError):
+        column.figures_text(column.figures_record(stored))
+
+
+def test_solved_rows_keep_the_solve():
+    grid = square_law_grid(20e-6, 0.5)
+    targets = [2e-7, 6e-7]
+    record = {"strings": [{"process": "tt", "temperature": 27.0, "series": 1, "vsd": grid[0], "vsg": grid[1],
+                           "current": grid[2]},
+                          {"process": "ss", "temperature": 27.0, "series": 1, "vsd": grid[0], "vsg": grid[1],
+                           "current": grid[2]}]}
+    full = [ramp.string_bias(grid, target, 0.03) for target in targets]
+    gates = {("tt", 27, 1): [vsg for vsg, _, _ in full]}
+    kept, = column.solved_rows(record, gates)["strings"]
+    assert kept["process"] == "tt"
+    assert len(kept["vsg"]) == 8
+    for target, (vsg, _, curve) in zip(targets, full):
+        again = ramp.string_bias((kept["vsd"], kept["vsg"], kept["current"]), target, 0.03)
+        assert again[0] == vsg
+        assert list(again[2]) == list(curve)
+
+
+def square_law_grid(beta, threshold):
+    vsd = [round(k * 1e-3, 6) for k in range(81)]
+    vsg = [round(1.75 - k * 0.004, 6) for k in range(238)]
+    return vsd, vsg, [[beta * ((gate - threshold) * v - v * v / 2) if gate > threshold else 0.0 for v in vsd]
+                      for gate in vsg]
+
+
+def stored_record():
+    return json.loads(STORED.read_text())
+
+
+def test_stored_figures_against_themselves():
+    assert kit.differences(stored_record(), stored_record()) == []
+
+
+@pytest.mark.parametrize("step, same", [(0.99e-9, True), (1.01e-9, False), (-1.01e-9, False)],
+                         ids=["inside", "past", "past_below"])
+def test_a_figure_moved_by_its_tolerance(step, same):
+    fresh = stored_record()
+    fresh["mim"]["high"] *= 1 + step
+    found = kit.differences(fresh, stored_record())
+    assert (found == []) is same
+    if not same:
+        assert found == [f"/mim/high: {fresh['mim']['high']!r} against {stored_record()['mim']['high']!r}"]
+
+
+@pytest.mark.parametrize("change", ["a_row_less", "a_key_less", "a_word", "a_number_for_a_word", "not_finite"])
+def test_a_changed_shape_is_a_difference(change):
+    fresh = stored_record()
+    if change == "a_row_less":
+        fresh["strings"][0]["current"].pop()
+    elif change == "a_key_less":
+        del fresh["pedestals"]["tt_nom"]
+    elif change == "a_word":
+        fresh["starts"][0]["corner"] = "ss_cold_high"
+    elif change == "a_number_for_a_word":
+        fresh["command"] = 1.0
+    else:
+        fresh["amplifier"]["density"] = float("nan")
+    assert kit.differences(fresh, stored_record())
+
+
+def test_kit_compare_command(tmp_path, capsys):
+    fresh = stored_record()
+    fresh["points"][0][1] *= 1 + 2e-9
+    (tmp_path / "fresh.json").write_text(json.dumps(fresh))
+    assert kit.main([str(tmp_path / "fresh.json"), str(STORED)]) == 1
+    assert "kit figures differ at /points[0][1]" in capsys.readouterr().err
+    (tmp_path / "same.json").write_text(json.dumps(stored_record()))
+    assert kit.main([str(tmp_path / "same.json"), str(STORED)]) == 0
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "cannot read"),
+    ('{"command": "make sizing-update", "mim": {', "not JSON"),
+    ("[1, 2]", "no command field"),
+    ('{"mim": {}}', "no command field"),
+])
+def test_kit_compare_fails_on_a_bad_file(tmp_path, capsys, text, words):
+    path = tmp_path / "fresh.json"
+    if text is not None:
+        path.write_text(text)
+    assert kit.main([str(path), str(STORED)]) == 1
+    assert words in capsys.readouterr().err
+    assert kit.main([str(STORED), str(path)]) == 1
+    assert words in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("part", ["points", "mirrors", "strings", "splitter", "amplifier"])
+def test_figures_without_a_part_are_refused(part):
+    record = stored_record()
+    del record[part]
+    with pytest.raises(SizingError, match="not a figures file of the sizing"):
+        column.figures_of(record, "figures")
+
+
+def test_figures_without_a_mirror_run_are_refused():
+    record = stored_record()
+    record["mirrors"] = [item for item in record["mirrors"] if (item["mirror"], item["point"]) != ("p", 3)]
+    with pytest.raises(SizingError, match="a mirror run is missing"):
+        column.figures_of(record, "figures")
+
+
+@pytest.mark.parametrize("temperatures, passes", [((85.0,), True), ((85.0, 27.0), False), ((), False)],
+                         ids=["one", "two", "none"])
+def test_analysis_temperature_of_a_log(temperatures, passes):
+    log = "".join(f"Doing analysis at TEMP = {value:f} and TNOM = 27.000000\n" for value in temperatures * 2)
+    if passes:
+        assert kit.analysis_temperature(log, "log") == 85.0
+    else:
+        with pytest.raises(SizingError, match="expected one analysis temperature"):
+            kit.analysis_temperature(log, "log")

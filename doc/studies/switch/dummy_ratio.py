@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from sizing import kit  # noqa: E402
 from sizing.params import SizingError  # noqa: E402
+from sizing.ramp import CORNERS  # noqa: E402
 
 SCRIPT = "doc/studies/switch/dummy_ratio.py"
 DEVICE = "sky130_fd_pr__pfet_01v8"
@@ -31,15 +32,6 @@ GRID = 0.005
 UNIT = 10
 UNITS = 10
 SCALE_MAX = 8
-
-# signoff's primitives corners: process, VDD, temperature, MiM corner
-CORNERS = {
-    "tt_nom": ("tt", 1.80, 27, "nom"),
-    "ss_cold_low": ("ss", 1.62, -40, "high"),
-    "ff_hot_low": ("ff", 1.62, 85, "low"),
-    "ss_hot_high": ("ss", 1.98, 85, "low"),
-    "ff_cold_high": ("ff", 1.98, -40, "high"),
-}
 
 # eighths, and a finer grid below a half-size dummy, where the worst case turns
 RATIOS = tuple(sorted({step / 8 for step in range(9)} | {0.4375, 0.45, 0.4625, 0.475, 0.4875, 0.5625}))
