@@ -842,7 +842,7 @@ def report_lines(design, result, figures):
         f"pedestal on C0 and the auto-zero switch's on the hold capacitor, worst corner; "
         f"{totals['systematic_hot'] * 1e6:.1f} uV at the hot corners) and {totals['random_constant'] * 1e6:.1f} "
         f"uV sigma, so {totals['constant'] * 1e6:.1f} uV for a 3-sigma column. The auto-zero holds "
-        f"{totals['held'] * 1e6:.1f} uV rms at 85 C.",
+        f"{totals['held'] * 1e6:.1f} uV rms at {figures['ramp']['amplifier_temperature']:g} C.",
         "",
     ]
     return lines

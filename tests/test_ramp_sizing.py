@@ -426,9 +426,9 @@ def test_hot_band_trim_span(sized):
     code_zero, code_top = edge["per_code"] * base, edge["per_code"] * (base + 63)
     assert code_top / code_zero == pytest.approx((57 + 63) / 57, rel=1e-9)
     # The copy leg's share, then 6 coarse units of 256 and 57 of the 128 trim units.
-    # The units of a stage share its current within 0.02 % at this edge, and one
-    # unit off among the 89 that carry I0 at code 32 moves every step by 1.1 %, so
-    # half of that holds the one and fails the other.
+    # At this edge the splitter's units share their current as their counts do within
+    # 0.02 %, while one unit off among the 89 that carry I0 at code 32 moves every step
+    # by 1.1 %. Half a unit, 0.56 %, takes the first and fails the second.
     tolerance = 0.5 / 89
     assert code_zero == pytest.approx(edge["copy_share"] * 6 / 256 * 57 / 128 * edge["current"], rel=tolerance)
     assert edge["copy_share"] == pytest.approx(0.03297, rel=tolerance)
