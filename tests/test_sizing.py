@@ -1,6 +1,5 @@
 """Column sizing: its inputs, its closed forms, its asserts and its runs of the kit."""
 
-import copy
 import json
 import math
 import re
@@ -8,8 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from sizing import calibration, column, kit, params, ramp
-from sizing.bolometer import Pixel
+from sizing import column, kit, params, ramp
 from sizing.noise import ktc, window_rms
 from sizing.params import SizingError
 
