@@ -10,7 +10,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from sizing import kit, library
+from sizing import kit
 from sizing.params import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -74,7 +74,7 @@ def source_cell(path=SOURCE):
 
 def models(corner):
     """The kit's cards for the corner, as sign-off supplies them."""
-    return library.corner_lines(corner["process"], corner["res"], corner["cap"])
+    return kit.corner_lines(corner["process"], corner["res"], corner["cap"])
 
 
 def sheet_parameter(device):

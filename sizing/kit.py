@@ -32,6 +32,51 @@ def kit_root():
     return combined
 
 
+# model cards
+# ngspice reads every section's files behind a `.lib FILE SECTION` line, about 10 s a run,
+# while the same section written out as its own .param and .include lines loads in under
+# half a second and gives the same models.
+
+PASSIVE_CORNERS = ("typ", "low", "high")
+
+
+def _section(path, name):
+    text = path.read_text()
+    found = re.search(rf"(?ms)^\.lib {re.escape(name)}[ \t]*$(.*?)^\.endl", text)
+    if not found:
+        raise SizingError(f"no section {name} in {path}")
+    for line in found.group(1).splitlines():
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from _section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f'.include "{path.parent / words[1]}"'
+        elif line.startswith("."):
+            yield line
+
+
+def section_lines(name):
+    """The section's cards with whole paths, as a list of lines."""
+    return list(_section(kit_root() / "sky130.lib.spice", name))
+
+
+def corner_lines(process, res="typ", cap="typ"):
+    """The process section with its passive corner swapped in. The combined library pairs
+    its resistor and MiM corners with tt devices only, so for ss or ff with res or cap low
+    or high the process section's passive parameter files are replaced."""
+    if res not in PASSIVE_CORNERS or cap not in PASSIVE_CORNERS or (res == "typ") != (cap == "typ"):
+        raise SizingError(f"passive corner res {res}, cap {cap}: both typ, or both low or high")
+    lines = section_lines(process)
+    if res == "typ":
+        return lines
+    text = "\n".join(lines)
+    if "res_nom" not in text or "cap_nom" not in text or "res_typical__cap_typical" not in text:
+        raise SizingError(f"section {process} names no passive corner to swap")
+    text = text.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{cap}")
+    text = text.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
+    return text.split("\n")
+
+
 def ngspice(folder, name, deck):
     """Runs one deck in batch mode in its own folder; returns its log or raises."""
     executable = shutil.which("ngspice")
@@ -73,11 +118,10 @@ def analysis_temperature(log, source):
 def mim_unit(folder, width, length):
     """Capacitance of one cap_mim_m3_1 of width x length um at nominal, high and low MiM."""
     sections = {"nominal": "tt", "high": "hh", "low": "ll"}
-    library = kit_root() / "sky130.lib.spice"
     result = {}
     for corner, section in sections.items():
         deck = (f"cap_mim_m3_1 unit at {corner} capacitance\n"
-                f'.lib "{library}" {section}\n'
+                + "\n".join(section_lines(section)) + "\n"
                 f"X1 top 0 sky130_fd_pr__cap_mim_m3_1 W={width} L={length}\n"
                 "Vtop top 0 dc 0 ac 1\n"
                 ".control\n"
@@ -179,7 +223,7 @@ def mirror_points(folder, parameters, cascode_step, points, vdd, vcm, frequency=
             "destroy all",
         ]
     deck = ("cascode mirror noise at the band edges\n"
-            f'.lib "{kit_root() / "sky130.lib.spice"}" tt\n'
+            + "\n".join(section_lines("tt")) + "\n"
             f"{cell}\n"
             f"Vdd vdd 0 {vdd}\nVcm vcm 0 {vcm}\n{bench}"
             "Hout hout 0 Vout 1\n"

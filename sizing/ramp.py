@@ -124,7 +124,7 @@ def nonphi2_share(design):
 # kit runs
 
 def _library_lines(process):
-    return [f'.lib "{kit.kit_root() / "sky130.lib.spice"}" {process}']
+    return kit.section_lines(process)
 
 
 def _tcl(script):

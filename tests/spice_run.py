@@ -5,8 +5,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from sizing.kit import FAILED as ERROR, SPICEINIT, VALUE
-from sizing.library import section_lines
+from sizing.kit import FAILED as ERROR, SPICEINIT, VALUE, section_lines
 
 
 def model_library():

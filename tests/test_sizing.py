@@ -524,7 +524,7 @@ def test_generator_length_bound_matches_the_kit(tmp_path):
     lengths = [bound] * len(devices) + ["20.5"]
     lines = [f"X{index} d{index % len(devices)} g 0 0 sky130_fd_pr__{devices[index % len(devices)]} L={length} W=1"
              for index, length in enumerate(lengths)]
-    deck = ("length bound\n" + f'.lib "{kit.kit_root() / "sky130.lib.spice"}" tt\n' + "\n".join(lines) + "\n" +
+    deck = ("length bound\n" + "\n".join(kit.section_lines("tt") + lines) + "\n" +
             "".join(f"Vd{index} d{index} 0 0.9\n" for index in range(len(devices))) +
             "Vg g 0 0.9\n.control\nop\nprint i(vd0) i(vd1)\n.endc\n.end\n")
     with pytest.raises(SizingError, match="ngspice failed"):

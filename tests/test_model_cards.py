@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from sizing import library
+from sizing import kit
 from sizing.params import SizingError
 from spice_run import clean, figures, model_library, ngspice
 
@@ -39,7 +39,7 @@ def fake_kit(tmp_path, monkeypatch, text):
 
 
 def test_section_has_whole_paths_and_no_lib_line():
-    lines = library.section_lines("tt")
+    lines = kit.section_lines("tt")
     assert ".param mismatch_factor=1" in lines
     includes = [line for line in lines if line.startswith(".include")]
     assert any(line.endswith('continuous/models_fet.spice"') for line in includes)
@@ -51,24 +51,24 @@ def test_nested_section_is_written_out(tmp_path, monkeypatch):
     combined = fake_kit(tmp_path, monkeypatch,
                         ".lib outer\n.param a=1\n.lib inner.spice deep\n.include b.spice\n.endl outer\n")
     (combined / "inner.spice").write_text(".lib deep\n.param c=2\n.include d.spice\n.endl deep\n")
-    assert library.section_lines("outer") == [".param a=1", ".param c=2", f'.include "{combined / "d.spice"}"',
+    assert kit.section_lines("outer") == [".param a=1", ".param c=2", f'.include "{combined / "d.spice"}"',
                                               f'.include "{combined / "b.spice"}"']
 
 
 def test_missing_section_fails(tmp_path, monkeypatch):
     fake_kit(tmp_path, monkeypatch, ".lib tt\n.param a=1\n.endl tt\n")
     with pytest.raises(SizingError, match="no section nokit"):
-        library.section_lines("nokit")
+        kit.section_lines("nokit")
 
 
 @pytest.mark.parametrize("res, cap", [("high", "typ"), ("typ", "low"), ("hot", "hot"), ("low", "nominal")])
 def test_passive_corner_must_pair(res, cap):
     with pytest.raises(SizingError, match="passive corner"):
-        library.corner_lines("ss", res, cap)
+        kit.corner_lines("ss", res, cap)
 
 
 def test_passive_corner_swaps_every_passive_file():
-    text = "\n".join(library.corner_lines("ss", "high", "high"))
+    text = "\n".join(kit.corner_lines("ss", "high", "high"))
     for part in ("parameters_fet_ss.spice", "parameters_res_high.spice", "parameters_cap_high.spice",
                  "res_high__cap_high.spice", "res_high__cap_high__lin.spice"):
         assert part in text, part
@@ -87,8 +87,8 @@ def run(folder, name, cards):
 
 def test_written_section_gives_the_kit_library_own_figures(tmp_path):
     # tt with high passives is the kit's own section hh, so the swap is compared too
-    jobs = {"tt_lib": [f'.lib "{model_library()}" tt'], "tt_lines": library.section_lines("tt"),
-            "hh_lib": [f'.lib "{model_library()}" hh'], "hh_lines": library.corner_lines("tt", "high", "high")}
+    jobs = {"tt_lib": [f'.lib "{model_library()}" tt'], "tt_lines": kit.section_lines("tt"),
+            "hh_lib": [f'.lib "{model_library()}" hh'], "hh_lines": kit.corner_lines("tt", "high", "high")}
     with ThreadPoolExecutor(2) as pool:
         values = dict(zip(jobs, pool.map(lambda name: run(tmp_path, name, jobs[name]), jobs)))
     assert values["tt_lines"] == values["tt_lib"]
