@@ -17,6 +17,7 @@ What is built so far:
 | Electro-thermal bolometer model on the vanadium-oxide thermistor law, pixel and reference | `model/bolometer.sp` | pytest against closed forms at -40, 27 and 85 C |
 | Column sizing: the band table and the mirror sizes, with their asserts | `sizing/`, `doc/sizing.md` | `make sizing`, in `make test` |
 | Trim calibration, the four-sample cubic fit | `sizing/calibration.py` | pytest |
+| IBIAS source for the column benches: 1.2 V forced across a res_xhigh_po resistor and copied into the pin | `bench/ibias_source.sp`, `sizing/bias.py` | pytest; corner table from `python -m sizing.bias`, see `doc/ibias_source.md` |
 | Mirror benches | `bench/cascode_mirror.sp`, `bench/cascode_mirror_mc.sp` | both mirror rows met, see `doc/cascode_mirror.md` |
 | Pair offset bench | `bench/pair_mc.sp` | pair_offset row met |
 | Switch pedestal and MiM array benches | `bench/switch_pedestal.sp`, `bench/mim_array.sp` | switch_pedestal and mim_ratio_error rows met |
@@ -36,7 +37,9 @@ Every Python step (the sizing, pytest and the guard-ring check) runs in a projec
 
 CI runs `.ci/run`, which installs the missing system packages (`python3-venv` among them) and then runs `make test`.
 
-`make sizing` reruns the sizing from `sizing/design.params` and the kit's models (about half a minute), fails on any missed assert, and fails when its outputs differ from the committed `sizing/column.params` and `doc/sizing.md`. After a change of the design file or the scripts, `make sizing-update` writes both; the layout's column-size mirrors read the first.
+`make sizing` reruns the sizing from `sizing/design.params` and the kit's models, fails on any missed assert, and fails when its outputs differ from the committed `sizing/column.params`, `doc/sizing.md` and `tests/cases/sizing/kit_figures.json`. The last holds every figure that the sizing takes from ngspice, and the sizing tests read it instead of running ngspice again. After a change of the design file or the scripts, `make sizing-update` writes all three; the layout's column-size mirrors read the first. The time of each stage on 2 cores is in `doc/ci_time.md`.
+
+Pytest runs on two pytest-xdist workers (`make unit PYTEST_WORKERS=N` to change it). Runs that several tests share are made once per session through the `shared_run` fixture of `tests/conftest.py`.
 
 `make` fails on any error that Magic reports while drawing, and leaves no GDS behind for a run that failed. The build's log check is described in `doc/cascode_mirror.md`.
 
@@ -49,9 +52,9 @@ CI runs `.ci/run`, which installs the missing system packages (`python3-venv` am
 | Netgen | through `signoff` |
 | KLayout 0.30 and its Python module | through `signoff`, and the guard-ring check |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification's rows over corners and mismatch, planted faults |
-| tclsh 8.6, GNU make, Python 3 with venv, pytest from `requirements.txt` | build and tests |
+| tclsh 8.6, GNU make, Python 3 with venv; pytest, pytest-xdist, numpy and matplotlib from `requirements.txt` | build, tests, the sizing and the study plots |
 
-The PDK is read from `$PDK_ROOT/sky130A` (default `/opt/pdk`).
+The PDK is read from `$PDK_ROOT/sky130A` (default `/opt/pdk`). The sizing and the tests write a section of the kit's combined model library out as its own `.param` and `.include` lines (`sizing/kit.py`), because a `.lib` line makes ngspice read every section and costs about 10 s a run. `tests/test_model_cards.py` compares the two.
 
 ## Sign-off
 
