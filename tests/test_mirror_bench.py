@@ -1,14 +1,14 @@
-"""Cascode mirror benches: their figures on stand-in cells and on the column netlists at tt."""
+"""Cascode mirror benches: their figures on stand-in cells and on the column netlists."""
 
 import re
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from spice_run import VALUE, bench_deck, clean, figures, model_library, ngspice
+from test_mismatch_seeds import seed_study
 
 ROOT = Path(__file__).resolve().parents[1]
 RATIO_DECK = ROOT / "bench" / "cascode_mirror.sp"
@@ -29,15 +29,8 @@ def bench_parameters(source):
     return found
 
 
-
-
-
-
-
-
-def measure(folder, name, text, figure):
+def read(status, log, figure):
     """The NMOS and PMOS values: one name printed twice, or a pair of names printed once each."""
-    status, log = ngspice(folder, name, text)
     assert clean(status, log), f"ngspice failed ({status}):\n{log}"
     if isinstance(figure, str):
         values = figures(log, figure)
@@ -46,6 +39,10 @@ def measure(folder, name, text, figure):
     values = [figures(log, each) for each in figure]
     assert all(len(found) == 1 for found in values), f"expected {figure} once each:\n{log}"
     return [found[0] for found in values]
+
+
+def measure(folder, name, text, figure):
+    return read(*ngspice(folder, name, text), figure)
 
 
 def refuse(folder, name, text, figure):
@@ -160,7 +157,7 @@ def test_decks_share_their_bias():
         assert ratio[name] == mc.get(name), f"{name} differs between the two decks"
 
 
-# column netlists at tt, each bench against the device currents of a second run
+# column netlists, each bench against the device currents of mirrors held at its output voltages
 
 def cascodes(netlist):
     """The model and the OUT and IN cascode instances of a subcircuit written by the generator."""
@@ -174,19 +171,18 @@ def cascodes(netlist):
     return models.pop(), legs
 
 
-def device_ratio_deck(netlists, placements, seed=None):
-    """Mirrors with OUT held at the given voltages, and 100 (Iout/Iin - 1) of each from its cascode currents."""
+# The device currents are taken at the last Newton iterate, which the default
+# tolerances leave nA away from the loop's solution.
+TOLERANCES = "reltol=1e-6 abstol=1e-15 vntol=1e-9"
+ENDS = [(f"{polarity}{index}", cell, out) for polarity, cell in zip("np", CELLS)
+        for index, out in enumerate(WINDOW)]
+
+
+def held_mirrors(netlists, placements):
+    """Mirrors with OUT held at the given voltages, on the bench's vdd, vcm and iin: their lines, and the
+    control lines that print 100 (Iout/Iin - 1) of each from its cascode currents."""
     bias = bench_parameters(RATIO_DECK)
-    section = "tt_mm" if seed else "tt"
-    lines = ["mirror ratio from device currents", f".lib {model_library()} {section}",
-             *(f'.include "{path}"' for path in netlists.values())]
-    if seed:
-        lines.append(f".option seed={seed}")
-    # A device's current is taken at the last Newton iterate, which the default
-    # tolerances leave nA away from the loop's solution.
-    lines.append(".option reltol=1e-6 abstol=1e-15 vntol=1e-9")
-    lines += [f".param vdd=1.8 vcm={bias['vcm']} iin={bias['iin']}", "Vdd vdd 0 {vdd}", "Vcm vcm 0 {vcm}"]
-    lets, names = [], []
+    lines, lets, names = [], [], []
     for label, cell, out in placements:
         model, legs = cascodes(netlists[cell])
         if cell.startswith("trevet_mirror_n"):
@@ -203,54 +199,67 @@ def device_ratio_deck(netlists, placements, seed=None):
                    for leg, devices in legs.items()}
         lets.append(f"let d{label} = 100 * (({current['OUT']}) / ({current['IN']}) - 1)")
         names.append(f"d{label}")
-    lines += [".control", "op", *lets, f"print {' '.join(names)}", ".endc", ".end"]
+    return lines, [*lets, f"print {' '.join(names)}"]
+
+
+def device_ratio_deck(netlists, placements, seed):
+    """The held mirrors alone, on one mismatch sample."""
+    bias = bench_parameters(RATIO_DECK)
+    circuit, readout = held_mirrors(netlists, placements)
+    lines = ["mirror ratio from device currents", f".lib {model_library()} tt_mm",
+             *(f'.include "{path}"' for path in netlists.values()), f".option seed={seed}",
+             f".option {TOLERANCES}", f".param vdd=1.8 vcm={bias['vcm']} iin={bias['iin']}",
+             "Vdd vdd 0 {vdd}", "Vcm vcm 0 {vcm}", *circuit, ".control", "op", *readout, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-@pytest.fixture(scope="module")
-def column_runs(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("column")
+def ratio_and_ends_deck(netlists):
+    """The ratio bench with mirrors held at the window's ends beside its own. The held mirrors are read
+    after the bench's control block is done, so the bench sweeps with its own tolerances."""
+    circuit, readout = held_mirrors(netlists, ENDS)
+    head, rest = bench_deck(RATIO_DECK, netlists.values(), 2, section="own").split("\n.control\n")
+    block, tail = rest.split("\n.endc\n")
+    return "\n".join([head, *circuit, ".control", block, f"option {TOLERANCES}", "op", *readout, ".endc", tail])
+
+
+def printed(status, log):
+    assert clean(status, log), f"ngspice failed ({status}):\n{log}"
+    return {key.lower(): float(number) for key, number in VALUE.findall(log)}
+
+
+def column_netlists(folder):
     tclsh = shutil.which("tclsh")
     assert tclsh is not None, "tclsh is not on PATH"
     done = subprocess.run([tclsh, str(ROOT / "layout" / "netlist.tcl"), str(folder / "spice"), *CELLS],
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    netlists = {cell: folder / "spice" / f"{cell}.spice" for cell in CELLS}
-
-    seeded = bench_deck(MC_DECK, netlists.values(), 2, section="own").replace(
-        "\n.param", f"\n.option seed={SEED}\n.param", 1)
-    ends = [(f"{polarity}{index}", cell, out) for polarity, cell in zip("np", CELLS)
-            for index, out in enumerate(WINDOW)]
-    jobs = {
-        "ratio": (bench_deck(RATIO_DECK, netlists.values(), 2, section="own"), "ratio_error_pct"),
-        "ends": (device_ratio_deck(netlists, ends), None),
-        "mc": (seeded, MC_FIGURES),
-        "mc_devices": (device_ratio_deck(netlists, [("n", CELLS[0], VCM), ("p", CELLS[1], VCM)], SEED), None),
-    }
-
-    def run(name):
-        text, figure = jobs[name]
-        if figure:
-            return measure(folder / name, name, text, figure)
-        status, log = ngspice(folder / name, name, text)
-        assert clean(status, log), f"ngspice failed ({status}):\n{log}"
-        return {key.lower(): float(number) for key, number in VALUE.findall(log)}
-
-    with ThreadPoolExecutor(2) as pool:
-        return dict(zip(jobs, pool.map(run, jobs)))
+    return {cell: folder / "spice" / f"{cell}.spice" for cell in CELLS}
 
 
-def test_column_ratio_error_matches_window_ends(column_runs):
-    ends = column_runs["ends"]
+# The ratio bench and its held mirrors share one ngspice session at tt.
+def test_column_ratio_error_matches_window_ends(shared_run):
+    def make(folder):
+        return ngspice(folder, "ratio", ratio_and_ends_deck(column_netlists(folder)))
+
+    status, log = shared_run("mirror_ratio_and_ends", make)
+    ratio, ends = read(status, log, "ratio_error_pct"), printed(status, log)
     for index, polarity in enumerate("np"):
         expected = max(abs(ends[f"d{polarity}0"]), abs(ends[f"d{polarity}1"]))
         assert expected > 1e-3, f"{CELLS[index]} shows no output resistance at all"
-        assert column_runs["ratio"][index] == pytest.approx(expected, rel=0.03)
+        assert ratio[index] == pytest.approx(expected, rel=0.03)
 
 
-def test_column_mismatch_sample_matches_device_currents(column_runs):
-    devices = column_runs["mc_devices"]
+# The sample is the seed study's run of the mismatch bench at SEED.
+def test_column_mismatch_sample_matches_device_currents(shared_run):
+    study = seed_study(shared_run, "cascode_mirror_mc")
+    assert study["status"] == 0, study["stderr"]
+    sample = read(0, study["logs"][SEED], MC_FIGURES)
+
+    netlists = dict(zip(CELLS, study["netlists"]))
+    placements = [("n", CELLS[0], VCM), ("p", CELLS[1], VCM)]
+    devices = printed(*shared_run("mirror_mc_devices", lambda folder: ngspice(
+        folder, "devices", device_ratio_deck(netlists, placements, SEED))))
     for index, polarity in enumerate("np"):
         expected = devices[f"d{polarity}"]
         assert abs(expected) > 0.01, f"seed {SEED} gives {CELLS[index]} no visible mismatch"
-        assert column_runs["mc"][index] == pytest.approx(expected, rel=0.03)
+        assert sample[index] == pytest.approx(expected, rel=0.03)

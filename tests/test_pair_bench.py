@@ -27,6 +27,14 @@ def offset(folder, cell, section=None, seed=None):
     return values[0]
 
 
+def repeated(deck, steps):
+    """The deck with its control block run once for each step, after that step's commands."""
+    head, rest = deck.split("\n.control\n")
+    block, tail = rest.split("\n.endc\n")
+    runs = ["\n".join([*commands, block]) for commands in steps]
+    return "\n".join([head, ".control", *runs, ".endc", tail])
+
+
 def refuse(folder, cell):
     status, log = ngspice(folder, "broken", bench_deck(DECK, [cell], 1))
     assert not clean(status, log), f"the run passed:\n{log}"
@@ -40,11 +48,10 @@ def refuse(folder, cell):
 PLANTS = {"GA": "gate_a", "GB": "gate_b"}
 
 
-def device_pair(w, l, units, plant=None):
-    """The generator's netlist form: units of two fingers of w/2 a side, a dummy finger at each row end."""
-    gates = {"GA": "GA", "GB": "GB"}
-    if plant:
-        gates[plant[0]] = PLANTS[plant[0]]
+def device_pair(w, l, units, planted=False):
+    """The generator's netlist form: units of two fingers of w/2 a side, a dummy finger at each row end.
+    Planted, each side's gates sit behind a source of 0 V (Vplant_GA, Vplant_GB) that a run can alter."""
+    gates = dict(PLANTS) if planted else {"GA": "GA", "GB": "GB"}
     lines = ["* trevet common-centroid pair nfet_01v8_lvt, written by trevet::pair_netlist",
              f".subckt {CELL} {PORTS}"]
     for unit in range(1, units + 1):
@@ -53,8 +60,8 @@ def device_pair(w, l, units, plant=None):
                 lines.append(f"X{side}{unit}{finger} D{side} {gates['G' + side]} S VSS {MODEL} L={l:g} W={w / 2:g}")
     for dummy in range(1, 5):
         lines.append(f"XD{dummy} S VSS S VSS {MODEL} L={l:g} W={w / 2:g}")
-    if plant:
-        lines.append(f"Vplant {PLANTS[plant[0]]} {plant[0]} {plant[1]}")
+    if planted:
+        lines += [f"Vplant_{port} {node} {port} 0" for port, node in PLANTS.items()]
     lines.append(f".ends {CELL}")
     return "\n".join(lines) + "\n"
 
@@ -102,15 +109,34 @@ def test_behavioural_plant_reads_with_its_sign(tmp_path, port, planted, expected
 
 # kit devices at the column size
 
-def test_matched_device_pair_reads_zero(tmp_path):
-    value = offset(tmp_path, cell_file(tmp_path, device_pair(*SIZE)), section="tt")
-    assert value == pytest.approx(0, abs=1e-3)
+# The three runs at tt share one ngspice session, which loads the library once. The
+# bench's control block runs as written, then with 1 mV planted at GA, then at GB.
+DEVICE_RUNS = {
+    "matched": [],
+    "GA": ["alter @v.x1.vplant_ga[dc] = 1m"],
+    "GB": ["alter @v.x1.vplant_ga[dc] = 0", "alter @v.x1.vplant_gb[dc] = 1m"],
+}
+
+
+def device_offset(shared_run, run):
+    def make(folder):
+        cell = cell_file(folder, device_pair(*SIZE, planted=True))
+        return ngspice(folder, "pair", repeated(bench_deck(DECK, [cell], 1, "tt"), DEVICE_RUNS.values()))
+
+    status, log = shared_run("pair_device_plants", make)
+    assert clean(status, log), f"ngspice failed ({status}):\n{log}"
+    values = figures(log, FIGURE)
+    assert len(values) == len(DEVICE_RUNS), f"expected {FIGURE} once a run:\n{log}"
+    return dict(zip(DEVICE_RUNS, values))[run]
+
+
+def test_matched_device_pair_reads_zero(shared_run):
+    assert device_offset(shared_run, "matched") == pytest.approx(0, abs=1e-3)
 
 
 @pytest.mark.parametrize("port, expected", [("GA", -1.0), ("GB", 1.0)])
-def test_device_plant_reads_with_its_sign(tmp_path, port, expected):
-    value = offset(tmp_path, cell_file(tmp_path, device_pair(*SIZE, plant=(port, "1m"))), section="tt")
-    assert value == pytest.approx(expected, rel=0.01)
+def test_device_plant_reads_with_its_sign(shared_run, port, expected):
+    assert device_offset(shared_run, port) == pytest.approx(expected, rel=0.01)
 
 
 def balance_by_sweep_deck(cell, seed):
@@ -131,10 +157,13 @@ def balance_by_sweep_deck(cell, seed):
     return "\n".join(lines) + "\n"
 
 
-def test_device_sample_matches_swept_balance(tmp_path):
-    cell = cell_file(tmp_path, device_pair(*SIZE))
-    value = offset(tmp_path / "bench", cell, section="tt_mm", seed=SEED)
-    status, log = ngspice(tmp_path / "sweep", "sweep", balance_by_sweep_deck(cell, SEED))
+def test_device_sample_matches_swept_balance(shared_run):
+    def make(folder):
+        cell = cell_file(folder, device_pair(*SIZE))
+        value = offset(folder / "bench", cell, section="tt_mm", seed=SEED)
+        return value, ngspice(folder / "sweep", "sweep", balance_by_sweep_deck(cell, SEED))
+
+    value, (status, log) = shared_run("pair_sample", make)
     assert clean(status, log), f"ngspice failed ({status}):\n{log}"
     swept = figures(log, "crossing_mv")
     assert len(swept) == 1, f"the sweep found no balance:\n{log}"
