@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from spice_run import VALUE, bench_deck, clean, figures, model_library, ngspice
+from spice_run import VALUE, bench_deck, clean, figures, ngspice, section_lines
 from test_mismatch_seeds import seed_study
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -206,7 +206,7 @@ def device_ratio_deck(netlists, placements, seed):
     """The held mirrors alone, on one mismatch sample."""
     bias = bench_parameters(RATIO_DECK)
     circuit, readout = held_mirrors(netlists, placements)
-    lines = ["mirror ratio from device currents", f".lib {model_library()} tt_mm",
+    lines = ["mirror ratio from device currents", *section_lines("tt_mm"),
              *(f'.include "{path}"' for path in netlists.values()), f".option seed={seed}",
              f".option {TOLERANCES}", f".param vdd=1.8 vcm={bias['vcm']} iin={bias['iin']}",
              "Vdd vdd 0 {vdd}", "Vcm vcm 0 {vcm}", *circuit, ".control", "op", *readout, ".endc", ".end"]

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from spice_run import bench_deck, clean, figures, model_library, ngspice
+from spice_run import bench_deck, clean, figures, ngspice, section_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "bench" / "pair_mc.sp"
@@ -145,7 +145,7 @@ def balance_by_sweep_deck(cell, seed):
     for line in DECK.read_text().splitlines():
         if line.lower().startswith(".param"):
             bias.update(re.findall(r"(\w+)=(\S+)", line))
-    lines = ["pair balance by sweep", f'.lib "{model_library()}" tt_mm', f'.include "{cell}"',
+    lines = ["pair balance by sweep", *section_lines("tt_mm"), f'.include "{cell}"',
              f".option seed={seed}",
              f".param vdd=1.8 vcm={bias['vcm']} itail={bias['itail']} vload={bias['vload']}",
              "Vdd vdd 0 {vdd}", "Vdrain dd 0 {vdd - vload}", "Vla dd da 0", "Vlb dd db 0",
