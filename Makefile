@@ -80,7 +80,7 @@ sizing-update: sizing-run
 PYTEST_WORKERS ?= 2
 
 unit: venv
-	$(PYTHON) -m pytest -q -n $(PYTEST_WORKERS) tests
+	$(PYTHON) -m pytest -q -n $(PYTEST_WORKERS) --durations=10 tests
 
 check-rings: layout venv
 	$(PYTHON) checks/guard_rings.py $(RING_CHECKED)

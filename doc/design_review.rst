@@ -12,8 +12,9 @@ state when the covering test or figure exists.
 These parts exist now: the bolometer model (``tests/test_bolometer.py``), the
 cascode mirror, the common-centroid pair, the switch with its dummies, the unit
 MiM array and the guard rings with their sign-off rows and checks, the column
-sizing with the ramp (``sizing/``, run by ``make sizing``) and the
-trim calibration fit (``sizing/calibration.py``, ``tests/test_calibration.py``).
+sizing with the ramp (``sizing/``, run by ``make sizing``), the
+trim calibration fit (``sizing/calibration.py``, ``tests/test_calibration.py``)
+and the benches' IBIAS source (``bench/ibias_source.sp``).
 
 First review
 ------------
@@ -556,3 +557,53 @@ not built yet.
      - The mirror benches sweep the band's currents and print the worst.
      - ``cascode_mirror.ratio_error_pct`` over the band's currents.
      - not built (column mirrors)
+
+Fourth round, findings 35 to 42
+-------------------------------
+
+The fourth round read the ramp sizing back against the plan, probed the switch
+and the MiM array on inputs their tests do not hold, and worked the revised
+trim, bands and bias through at the corners. Findings 35 to 40 belong to the
+trim and the ramp sizing, and their rows come with that work. The rows below
+are the ones that the benches' bias source and the CI time have reached.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 26 22 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 41
+     - A bench that feeds IBIAS from a voltage through a poly resistor gives
+       (V - V_pin) / R, and the pin sits on a diode, so V_rep moved by -10 to
+       +8 % over the corners in a probe. The same bias runs 0.83 to 1.18 times
+       nominal over the corners.
+     - moderate
+     - Every column bench includes ``bench/ibias_source.sp``: an ideal loop
+       forces 1.2 V across a res_xhigh_po resistor of the kit and an ideal
+       copy pushes its current into the pin. The supply and the amplifiers'
+       bandwidth are budgeted at both ends of the range.
+     - ``tests/test_ibias_source.py`` (the copy against the bare resistor at
+       tt, ss and ff, the pin at 0.5 and 0.9 V, the corner table from stored
+       logs); ``python -m sizing.bias`` prints 0.870 to 1.176 times nominal
+       over the five corners; the sizing's supply assert at the top of the
+       range.
+     - The bench source is covered. ngspice applies no temperature
+       coefficient to this resistor's model, so the range holds only the
+       sheet's corner (``doc/ibias_source.md``). The sizing's supply assert
+       at the top of the range is not built.
+   * - 42
+     - CI time: the primitives alone took 20.4 minutes on 2 cores, 13.5 of
+       them pytest, mostly ngspice runs one at a time, and the column's
+       benches are estimated at 43 minutes more.
+     - serious
+     - The kit's model cards are written out by section instead of a ``.lib``
+       line, which costs about 10 s a run; stored kit figures for the sizing's
+       tests; ideal stand-ins for the benches' post-processing; shared live
+       runs; pytest on two xdist workers.
+     - ``doc/ci_time.md``, from a clean-clone ``.ci/run`` held to 2 cores.
+     - covered for the primitives; the column's benches are not built
