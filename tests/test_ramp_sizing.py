@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from sizing import column, ramp
+from sizing import bias, column, ramp
 from sizing.params import SizingError
 from test_sizing import DESIGN, STORED, edited
 
@@ -592,3 +592,11 @@ def test_i0_shot_noise_against_the_double_integral(sized, band, temperature):
     variance = ((edge["conductance"] / (low_int * c0)) ** 2 * ELECTRON * edge["i0"] *
                 window_double_integral(RESET_DELAY, WINDOW))
     assert edge["noise_terms"]["I0 shot"] == pytest.approx(math.sqrt(variance), rel=1e-3)
+
+
+def test_corner_table_matches_the_specification():
+    # the sizing's own table against the corners that sign-off runs, read by sizing/bias.py
+    specification = {corner["name"]: (corner["process"], corner["vdd"], corner["temp"],
+                                      "nom" if corner["cap"] == "typ" else corner["cap"])
+                     for corner in bias.corners()}
+    assert ramp.CORNERS == specification

@@ -482,10 +482,12 @@ def test_threshold_sigma_of_an_unknown_device_fails():
 MIM_BY_HAND = {"nominal": 2e-15 * 10.15 ** 2, "high": 2.23e-15 * 10.245 ** 2, "low": 1.78e-15 * 10.055 ** 2}
 
 
-def test_mim_unit_by_hand(stored):
+def test_mim_unit_by_hand(tmp_path, stored):
     assert (design()["mim_unit_w"], design()["mim_unit_l"]) == (10, 10)
+    unit = kit.mim_unit(tmp_path, 10, 10)
     for corner, capacitance in MIM_BY_HAND.items():
-        assert stored["mim"][corner] == pytest.approx(capacitance, rel=1e-4)
+        assert unit[corner] == pytest.approx(capacitance, rel=1e-4)
+        assert stored["mim"][corner] == pytest.approx(unit[corner], rel=kit.RELATIVE)
 
 
 def design_point():
@@ -494,9 +496,13 @@ def design_point():
     return point
 
 
-def test_mirror_run_against_a_second_reading(stored):
+def test_mirror_run_against_a_second_reading(tmp_path, stored):
+    values = design()
     current = 12.5e-6
-    figure = column.point_figures(stored, design_point())["n"]
+    figure, = kit.mirror_points(tmp_path, column.mirror_parameters(values, "n"), values["mirror_n_cascode_step"],
+                                [design_point()], values["vdd_nominal"], values["vcm"])
+    assert column.point_figures(stored, design_point())["n"]["gm_id"] == pytest.approx(figure["gm_id"],
+                                                                                      rel=kit.RELATIVE)
     # a 1:1 mirror's output moves as much for its output leg as against it for its input leg
     assert figure["shift_out"] == pytest.approx(-figure["shift_in"], rel=0.02)
     # an nfet's ratio moves by gm/Id for a threshold shift on its whole output leg

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from spice_run import bench_deck, clean, figures, model_library, ngspice
+from spice_run import bench_deck, clean, figures, ngspice, section_lines
 from test_mim_array_bench import IDEAL_UNIT, ideal_array, mim_array
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -105,7 +105,7 @@ def charge_deck(cell):
     edge = nanoseconds(bias["tstep"])
     units = [f"XC{unit} c0 vdd {MIM} W=10 L=10" for unit in range(1, C0_UNITS + 1)]
     probe = [f"XA{unit} probe 0 {MIM} W=10 L=10" for unit in range(1, C0_UNITS + 1)]
-    lines = ["bare switch pedestal from the charge on C0", f'.lib "{model_library()}" tt', f'.include "{cell}"',
+    lines = ["bare switch pedestal from the charge on C0", *section_lines("tt"), f'.include "{cell}"',
              f".param vdd={bias['vdd']} tedge={bias['tedge']} tstep={bias['tstep']}",
              "Vdd vdd 0 {vdd}",
              "Vphi phi 0 PWL(0 0 {tstep} 0 {tstep + tedge} {vdd})",
