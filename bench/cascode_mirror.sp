@@ -8,7 +8,7 @@ trevet cascode mirror ratio error over the output window
 * shifter off the gate line can give at every corner. Since the step rides on G,
 * the main drains follow the threshold. The steps split the headroom between main
 * device and cascode: at the window's worst end (0.5 V at OUT for NMOS, 0.9 V for
-* PMOS, hot) both stay 39 mV or more above vdsat.
+* PMOS, hot) both stay 39 mV or more above vdsat at 12.5 uA.
 .param cg_step_n=0.14 cg_step_p=0.2
 
 Vdd vdd 0 {vdd}

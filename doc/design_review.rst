@@ -556,7 +556,8 @@ not built yet.
      - serious
      - The mirror benches sweep the band's currents and print the worst.
      - ``cascode_mirror.ratio_error_pct`` over the band's currents.
-     - not built (column mirrors)
+     - not built (column mirrors); ``doc/cascode_mirror.md`` limits its window
+       claim to 12.5 uA
 
 Fourth round, findings 35 to 42
 -------------------------------

@@ -18,7 +18,7 @@ What is built so far:
 | Column sizing: the band table and the mirror sizes, with their asserts | `sizing/`, `doc/sizing.md` | `make sizing`, in `make test` |
 | Trim calibration, the four-sample cubic fit | `sizing/calibration.py` | pytest |
 | IBIAS source for the column benches: 1.2 V forced across a res_xhigh_po resistor and copied into the pin | `bench/ibias_source.sp`, `sizing/bias.py` | pytest; corner table from `python -m sizing.bias`, see `doc/ibias_source.md` |
-| Mirror benches | `bench/cascode_mirror.sp`, `bench/cascode_mirror_mc.sp` | both mirror rows met, see `doc/cascode_mirror.md` |
+| Mirror benches | `bench/cascode_mirror.sp`, `bench/cascode_mirror_mc.sp` | both mirror rows met at 12.5 uA, see `doc/cascode_mirror.md` for the hot band |
 | Pair offset bench | `bench/pair_mc.sp` | pair_offset row met |
 | Switch pedestal and MiM array benches | `bench/switch_pedestal.sp`, `bench/mim_array.sp` | switch_pedestal and mim_ratio_error rows met |
 | Dummy-ratio study of the precharge switch | `doc/studies/switch/` | a script with its plot |
