@@ -79,7 +79,7 @@ The column-size cells take their sizes from `sizing/column.params`, which the co
 
 The benches bias CG a fixed step from G: V(CG) = V(G) + 0.14 V for NMOS and V(G) - 0.2 V for PMOS. Both gates move with the threshold, so at a fixed current the drains keep their margins from cold to hot, and a level shifter off the gate line can give the same step in the column. The steps split the headroom between the main device and its cascode at the window's worst end, 0.5 V at OUT for NMOS and 0.9 V for PMOS. At 12.5 uA, `doc/studies/cascode_mirror/margin.sp` (schematic) puts the NMOS cascode 39.6 mV and the main device 50.8 mV above their saturation voltages at ss_hot_high, and 39.2 and 56.4 mV at ff_hot_low (1.62 V, ff, 85 C). `margin_p.sp` puts the PMOS cascode 53.3 mV and the main device 103.6 mV above theirs at ff_hot_low, its worst corner. The input is held at VCM by a stand-in amplifier of gain 1e5 whose output is clamped between the rails.
 
-The margins shrink as the current grows, because both saturation voltages rise while the fixed step leaves the drain-source voltages about where they were. At the hot band's top current (26.4 uA at 85 C, `doc/sizing.md`) the NMOS cascode and main device, and the PMOS cascode, leave saturation at the window's worst end, and the ratio error there exceeds the specification's 0.2 % (row mirror_ratio_error). In that band the mirrors hold their ratio only with the outputs near VCM, where the column holds them.
+The margins shrink as the current grows. The main device needs a larger saturation voltage, and G rises with it. The fixed step carries the main drain up as well, so at the window's worst end the cascode is left less drain-source voltage just as its own saturation voltage grows. At the hot band's top current (26.4 uA at 85 C, `doc/sizing.md`) the NMOS cascode and main device, and the PMOS cascode, leave saturation at the window's worst end, and the ratio error there exceeds the specification's 0.2 % (row mirror_ratio_error). In that band the mirrors hold their ratio only with the outputs near VCM, where the column holds them.
 
 ## Results
 
@@ -93,7 +93,7 @@ These figures come from `signoff run signoff/primitives.toml` on the extracted l
 | ss_hot_high | 0.070 | 0.021 |
 | ff_cold_high | 0.038 | 0.015 |
 
-The mirror_ratio_error row is measured at 12.5 uA. At the hot band's top current it fails at the window's worst end, as the Sizing section explains.
+At the hot band's top current the mirror_ratio_error row fails at the window's worst end, as the Sizing section explains.
 
 | Mismatch, tt_nom, 30 samples | sigma (%) | Limit (%) |
 |---|---|---|
